@@ -1,0 +1,37 @@
+PDK_ROOT ?= /opt/pdk
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CONFIG := signoff/adc.toml
+CORNER ?= tt
+
+.PHONY: all conv sim test unit signoff records clean
+
+all: conv
+
+spice/adc_seq.sp: rtl/adc_seq.sv synth/adc_seq.tcl synth/write_spice.tcl
+	mkdir -p build/synth
+	yosys -q -c synth/adc_seq.tcl
+	tclsh synth/write_spice.tcl build/synth/adc_seq.json $(KIT_SPICE) $@
+
+# signoff sim also reports the model row, which has no figure until the model exists
+CONV_LOG := build/signoff/adc.sim.conv/spec/conv/$(CORNER)/command.log
+conv: spice/adc_seq.sp
+	-signoff sim $(CONFIG) conv --corner $(CORNER)
+	grep -E '^(level code|max_err_lsb|offset_lsb|gain_err_pct)' $(CONV_LOG)
+
+# one bench at one corner: make sim BENCH=ota CORNER=ss_cold
+sim: spice/adc_seq.sp
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+records:
+	tclsh tests/cases/make_records.tcl
+
+unit:
+	tclsh tests/all.tcl
+
+signoff: spice/adc_seq.sp
+	signoff run $(CONFIG)
+
+test: unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,25 @@
+* lichen-cyclic: 30 mVpp 1.1 MHz ripple on VDDA, input at the centre of code 512 plus a quarter LSB
+.include ../spice/stage.sp
+.include ../spice/adc.sp
+.include harness.sp
+
+* ripple_phase comes from the row, in degrees at the start of the first conversion
+.param period=416.6667n duty=0.5 release=3.1u ripple_amp=15m
+.param lsb={1.2/1024}
+.param first={10n + 8*period}
+.param tstop={first + 17*6*period}
+.param vin={0.75*lsb/2}
+.csparam period={period} first={first} tstop={tstop}
+
+vinp inp 0 {0.9 + vin}
+vinn inn 0 {0.9 - vin}
+
+.control
+set num_threads=1
+save v(soc) v(d1h) v(d1l) v(d2h) v(d2l) v(vddd)
+tran 0.5n $&tstop
+echo "record level 0 512"
+echo "record level 1 512"
+.endc
+.include record.sp
+.end

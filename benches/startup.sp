@@ -1,0 +1,72 @@
+lichen-cyclic start-up: bias lines and output common modes after the supplies ramp from 0 V
+.include ../spice/stage.sp
+.include ../spice/adc.sp
+.include harness.sp
+
+.param period=416.6667n duty=0.5 release=3.1u ripple_amp=0 ripple_phase=0
+.param first={10n + 8*period}
+.param tstop=8u
+.csparam period={period} tstop={tstop}
+
+vinp inp 0 0.9
+vinn inn 0 0.9
+
+* a second bias with its supply already up, held at zero current by .ic, so that only its
+* start-up circuit can bring it up
+vddb vddb 0 {vdd}
+vcmb vcmb 0 0.9
+vcmib vcmib 0 0.5
+xbiasb vbpb vbpcb vbnb vbncb vddb 0 bias
+.ic v(vbpb)={vdd} v(vbpcb)={vdd} v(vbnb)=0 v(vbncb)=0 v(xbiasb.src)=0
+
+* its load: two otas held in reset, as in the converter
+xotab1 vcmib vcmib ob1p ob1n vcmb vddb 0 vddb 0 vbpb vbpcb vbnb vbncb vddb 0 ota
+xotab2 vcmib vcmib ob2p ob2n vcmb vddb 0 vddb 0 vbpb vbpcb vbnb vbncb vddb 0 ota
+rob1p ob1p vcmb 1k
+rob1n ob1n vcmb 1k
+rob2p ob2p vcmb 1k
+rob2n ob2n vcmb 1k
+
+.control
+set num_threads=1
+save v(xadc.vbp) v(xadc.vbpc) v(xadc.vbn) v(xadc.vbnc) v(vbpb) v(vbpcb) v(vbnb) v(vbncb)
++ v(xadc.s1p) v(xadc.s1n) v(xadc.s2p) v(xadc.s2n)
+tran 0.5n $&tstop
+
+* bias ready: the last time a line is off its final value by more than 1%
+let missing = 0
+let bias_ready = 0
+foreach line xadc.vbp xadc.vbpc xadc.vbn xadc.vbnc vbpb vbpcb vbnb vbncb
+  let final = v($line)[length(v($line)) - 1]
+  let off = abs(v($line) - final) gt 0.01*abs(final)
+  if off[0] = 0
+    echo "error: $line starts within 1% of its final value"
+    let missing = missing + 1
+  end
+  let tlast = vecmax(time*off)
+  if tlast > bias_ready
+    let bias_ready = tlast
+  end
+end
+
+* common mode of each ota 40 ns into configuration b (stage 1) and 5 ns before the end of
+* configuration a (stage 2), every period; ready when it stays within 1% of its last value
+let cm_ready = 0
+foreach stage s1 s2
+  let edge = 10n + period
+  let final = 0
+  let count = 0
+  while edge + period < tstop
+    if stage eq 's1'
+      let at = edge + 40n
+    else
+      let at = edge + period/2 - 5n
+    end
+    let value = 0
+    meas tran value find v(xadc.$stage\p)/2 + v(xadc.$stage\n)/2 at=$&at
+    let count = count + 1
+    let edge = edge + period
+  end
+end
+.endc
+.end

@@ -1,0 +1,57 @@
+# usage: tclsh tools/conv_bench.tcl   (run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR set)
+# Runs benches/conv.sp on the netlist signoff supplies and prints the code errors.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools codes.tcl]
+
+proc quit {message} {
+    puts stderr "conv: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        quit "$name is not set"
+    }
+}
+set run_dir $::env(SIGNOFF_DIR)
+set deck_path [file join $root benches conv.sp]
+
+# the deck's own includes are resolved against its folder
+set channel [open $deck_path]
+set deck {}
+foreach line [split [read $channel] \n] {
+    if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> path]} {
+        set line ".include [file normalize [file join [file dirname $deck_path] $path]]"
+    }
+    lappend deck $line
+}
+close $channel
+set deck [linsert $deck 1 ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
+
+set run_path [file join $run_dir conv_run.sp]
+set channel [open $run_path w]
+puts $channel [join $deck \n]
+close $channel
+
+set log_path [file join $run_dir conv_run.log]
+if {[catch {exec ngspice -b $run_path > $log_path 2>@1} message]} {
+    quit "ngspice failed ($message), see $log_path"
+}
+
+set channel [open $log_path]
+set log [read $channel]
+close $channel
+if {[regexp -line {^.*(Error|error:|Timestep too small|singular matrix).*$} $log bad]} {
+    quit "ngspice reported '[string trim $bad]', see $log_path"
+}
+
+set record_path [file join $run_dir digits.rec]
+if {[catch {codes::extract $log_path $record_path} message]} {
+    quit $message
+}
+
+if {[catch {codes::evaluate $record_path} result]} {
+    quit $result
+}
+puts [codes::report $result]
