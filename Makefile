@@ -3,7 +3,7 @@ KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 CONFIG := signoff/adc.toml
 CORNER ?= tt
 
-.PHONY: all conv sim test unit signoff records clean
+.PHONY: all conv sim accuracy test unit signoff records clean
 
 all: conv
 
@@ -21,6 +21,11 @@ conv: spice/adc_seq.sp
 # one bench at one corner: make sim BENCH=ota CORNER=ss_cold
 sim: spice/adc_seq.sp
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# one conversion at the configured reltol and at a tenth of it
+accuracy: spice/adc_seq.sp
+	-signoff sim $(CONFIG) accuracy --corner tt
+	grep -E '^(note|residue_change_lsb|digits_changed)' build/signoff/adc.sim.accuracy/spec/accuracy/tt/run.log
 
 records:
 	tclsh tests/cases/make_records.tcl

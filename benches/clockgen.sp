@@ -19,58 +19,27 @@ rclk clks CLK 50
 
 xdut CLK VDLY P1 P2 P3 P4 P1E P2E P3E P4E L1 L2 VDDA VDDD 0 clockgen
 
-* stage_logic inputs: inv_2 gate loads stand in for two stage_logic cells, four a phase, until spice/stage_logic.sp exists
-xl1a P1 0 0 VDDD VDDD nl1a sky130_fd_sc_hd__inv_2
-xl1b P1 0 0 VDDD VDDD nl1b sky130_fd_sc_hd__inv_2
-xl1c P1 0 0 VDDD VDDD nl1c sky130_fd_sc_hd__inv_2
-xl1d P1 0 0 VDDD VDDD nl1d sky130_fd_sc_hd__inv_2
-xl2a P2 0 0 VDDD VDDD nl2a sky130_fd_sc_hd__inv_2
-xl2b P2 0 0 VDDD VDDD nl2b sky130_fd_sc_hd__inv_2
-xl2c P2 0 0 VDDD VDDD nl2c sky130_fd_sc_hd__inv_2
-xl2d P2 0 0 VDDD VDDD nl2d sky130_fd_sc_hd__inv_2
-xl3a P3 0 0 VDDD VDDD nl3a sky130_fd_sc_hd__inv_2
-xl3b P3 0 0 VDDD VDDD nl3b sky130_fd_sc_hd__inv_2
-xl3c P3 0 0 VDDD VDDD nl3c sky130_fd_sc_hd__inv_2
-xl3d P3 0 0 VDDD VDDD nl3d sky130_fd_sc_hd__inv_2
-xl4a P4 0 0 VDDD VDDD nl4a sky130_fd_sc_hd__inv_2
-xl4b P4 0 0 VDDD VDDD nl4b sky130_fd_sc_hd__inv_2
-xl4c P4 0 0 VDDD VDDD nl4c sky130_fd_sc_hd__inv_2
-xl4d P4 0 0 VDDD VDDD nl4d sky130_fd_sc_hd__inv_2
-xe1a P1E 0 0 VDDD VDDD ne1a sky130_fd_sc_hd__inv_2
-xe1b P1E 0 0 VDDD VDDD ne1b sky130_fd_sc_hd__inv_2
-xe1c P1E 0 0 VDDD VDDD ne1c sky130_fd_sc_hd__inv_2
-xe1d P1E 0 0 VDDD VDDD ne1d sky130_fd_sc_hd__inv_2
-xe2a P2E 0 0 VDDD VDDD ne2a sky130_fd_sc_hd__inv_2
-xe2b P2E 0 0 VDDD VDDD ne2b sky130_fd_sc_hd__inv_2
-xe2c P2E 0 0 VDDD VDDD ne2c sky130_fd_sc_hd__inv_2
-xe2d P2E 0 0 VDDD VDDD ne2d sky130_fd_sc_hd__inv_2
-xe3a P3E 0 0 VDDD VDDD ne3a sky130_fd_sc_hd__inv_2
-xe3b P3E 0 0 VDDD VDDD ne3b sky130_fd_sc_hd__inv_2
-xe3c P3E 0 0 VDDD VDDD ne3c sky130_fd_sc_hd__inv_2
-xe3d P3E 0 0 VDDD VDDD ne3d sky130_fd_sc_hd__inv_2
-xe4a P4E 0 0 VDDD VDDD ne4a sky130_fd_sc_hd__inv_2
-xe4b P4E 0 0 VDDD VDDD ne4b sky130_fd_sc_hd__inv_2
-xe4c P4E 0 0 VDDD VDDD ne4c sky130_fd_sc_hd__inv_2
-xe4d P4E 0 0 VDDD VDDD ne4d sky130_fd_sc_hd__inv_2
+* the real consumers: the two stages' switch logic, the input multiplexer, the sequencer and
+* the four comparators
+xlogic1 P2 P3 P4 P1 P2E P3E 0 0 0 VDDD 0 VDDD
++ logic1_sig1 logic1_sig1b logic1_sig2 logic1_sig2b logic1_sp1 logic1_sp2 logic1_ser logic1_fb1 logic1_fb1b logic1_fb2 logic1_fb2b logic1_up1 logic1_up1b logic1_mid1 logic1_mid1b logic1_dn1 logic1_dn1b logic1_up2 logic1_up2b logic1_mid2 logic1_mid2b logic1_dn2 logic1_dn2b logic1_rst logic1_ckab logic1_ckbb VDDD 0 stage_logic
+xlogic2 P4 P1 P2 P3 P4E P1E 0 0 0 VDDD 0 VDDD
++ logic2_sig1 logic2_sig1b logic2_sig2 logic2_sig2b logic2_sp1 logic2_sp2 logic2_ser logic2_fb1 logic2_fb1b logic2_fb2 logic2_fb2b logic2_up1 logic2_up1b logic2_mid1 logic2_mid1b logic2_dn1 logic2_dn1b logic2_up2 logic2_up2b logic2_mid2 logic2_mid2b logic2_dn2 logic2_dn2b logic2_rst logic2_ckab logic2_ckbb VDDD 0 stage_logic
 
-* input multiplexer on p3 and p4
 vin in 0 0.9
 xmux in in in in busp busn P3 P4 0 0 VDDD 0 inmux
 cbusp busp 0 1.2p
 cbusn busn 0 1.2p
+xseq P4 VDDD soc last VDDD 0 adc_seq
 
-* sequencer: five falling-edge flops clocked by p4
-xseq1 P4 0 VDDD 0 0 VDDD VDDD nq1 sky130_fd_sc_hd__dfrtn_1
-xseq2 P4 0 VDDD 0 0 VDDD VDDD nq2 sky130_fd_sc_hd__dfrtn_1
-xseq3 P4 0 VDDD 0 0 VDDD VDDD nq3 sky130_fd_sc_hd__dfrtn_1
-xseq4 P4 0 VDDD 0 0 VDDD VDDD nq4 sky130_fd_sc_hd__dfrtn_1
-xseq5 P4 0 VDDD 0 0 VDDD VDDD nq5 sky130_fd_sc_hd__dfrtn_1
-
-* two comparator latch inputs on each latch clock
-cl1a L1 0 30f
-cl1b L1 0 30f
-cl2a L2 0 30f
-cl2b L2 0 30f
+vthp thp 0 0.975
+vthn thn 0 0.825
+vcmp cmpp 0 0.95
+vcmn cmpn 0 0.85
+xcomp1h cmpp cmpn thp thn L1 q1h q1hb VDDA 0 comp
+xcomp1l cmpp cmpn thn thp L1 q1l q1lb VDDA 0 comp
+xcomp2h cmpp cmpn thp thn L2 q2h q2hb VDDA 0 comp
+xcomp2l cmpp cmpn thn thp L2 q2l q2lb VDDA 0 comp
 
 .control
 set num_threads=1

@@ -18,48 +18,65 @@ vinn inn 0 pwl(0 {0.9-vin(c0)} {first+3*period} {0.9-vin(c0)} {first+3*period+1n
 
 .control
 set num_threads=1
-save v(d2h) v(d2l) v(vddd) v(xadc.p1) v(xadc.p3)
+save v(d2h) v(d2l) v(vddd) v(xadc.p1e) v(xadc.p2e) v(xadc.p3e) v(xadc.p4e)
 + v(xadc.xs2.xsc.plate1p) v(xadc.xs2.xsc.sum1p) v(xadc.xs2.xsc.plate1n) v(xadc.xs2.xsc.sum1n)
 + v(xadc.xs2.xsc.plate2p) v(xadc.xs2.xsc.sum2p) v(xadc.xs2.xsc.plate2n) v(xadc.xs2.xsc.sum2n)
 + v(xadc.xs1.xsc.plate1p) v(xadc.xs1.xsc.sum1p) v(xadc.xs1.xsc.plate1n) v(xadc.xs1.xsc.sum1n)
 + v(xadc.xs1.xsc.plate2p) v(xadc.xs1.xsc.sum2p) v(xadc.xs1.xsc.plate2n) v(xadc.xs1.xsc.sum2n)
 tran 0.5n $&tstop
 
-* mean differential voltage across C1 and C2 of each stage
-let held2 = (v(xadc.xs2.xsc.plate1p) - v(xadc.xs2.xsc.sum1p) - v(xadc.xs2.xsc.plate1n) + v(xadc.xs2.xsc.sum1n)
-+ + v(xadc.xs2.xsc.plate2p) - v(xadc.xs2.xsc.sum2p) - v(xadc.xs2.xsc.plate2n) + v(xadc.xs2.xsc.sum2n))/2
-let held1 = (v(xadc.xs1.xsc.plate1p) - v(xadc.xs1.xsc.sum1p) - v(xadc.xs1.xsc.plate1n) + v(xadc.xs1.xsc.sum1n)
-+ + v(xadc.xs1.xsc.plate2p) - v(xadc.xs1.xsc.sum2p) - v(xadc.xs1.xsc.plate2n) + v(xadc.xs1.xsc.sum2n))/2
+* differential voltage across each capacitor
+let c1s2 = v(xadc.xs2.xsc.plate1p) - v(xadc.xs2.xsc.sum1p) - v(xadc.xs2.xsc.plate1n) + v(xadc.xs2.xsc.sum1n)
+let c2s2 = v(xadc.xs2.xsc.plate2p) - v(xadc.xs2.xsc.sum2p) - v(xadc.xs2.xsc.plate2n) + v(xadc.xs2.xsc.sum2n)
+let c1s1 = v(xadc.xs1.xsc.plate1p) - v(xadc.xs1.xsc.sum1p) - v(xadc.xs1.xsc.plate1n) + v(xadc.xs1.xsc.sum1n)
+let c2s1 = v(xadc.xs1.xsc.plate2p) - v(xadc.xs1.xsc.sum2p) - v(xadc.xs1.xsc.plate2n) + v(xadc.xs1.xsc.sum2n)
 
 let vsup = 0
 meas tran vsup find v(vddd) at=$&tstop
 echo "record vdd $&vsup"
 
-* periods 1 to 4 of each conversion: stage 2 holds its input once P1 has fallen, and stage 1
-* holds stage 2's residue once P3 has fallen, each for the 3 ns gap before it amplifies
+* A capacitor's charge is fixed when its summing-plate switch opens on the early phase. Its
+* voltage is read 0.75 ns later, while the signal switch still holds the driven plate, because
+* once that plate floats too, the signal switch's charge moves the voltage across the capacitor
+* through the summing plate's parasitic without changing the stored charge.
+* stage 2 takes its input from stage 1 in P4 (C1) and P1 (C2) and gives its residue to
+* stage 1 in P2 (C1) and P3 (C2); periods 1 to 4 of each conversion
 let index = 0
 foreach conversion 0 6
   foreach period 1 2 3 4
     let edge = first + ($conversion + $period)*period
-    let tinput = 0
-    let tresidue = 0
-    meas tran tinput when v(xadc.p1)=0.9 fall=1 from=$&edge
-    meas tran tresidue when v(xadc.p3)=0.9 fall=1 from=$&edge
-    if tinput <= edge or tresidue <= tinput
-      echo "error: phase edges not found after $&edge"
+    let previous = edge - period/2
+    let t1 = 0
+    let t2 = 0
+    let t3 = 0
+    let t4 = 0
+    meas tran t1 when v(xadc.p4e)=0.9 fall=1 from=$&previous
+    meas tran t2 when v(xadc.p1e)=0.9 fall=1 from=$&edge
+    meas tran t3 when v(xadc.p2e)=0.9 fall=1 from=$&edge
+    meas tran t4 when v(xadc.p3e)=0.9 fall=1 from=$&edge
+    if t1 <= previous or t2 <= edge or t3 <= t2 or t4 <= t3
+      echo "error: early phase edges not found after $&previous"
       quit 1
     end
-    let tinput = tinput + 1n
-    let tresidue = tresidue + 1n
+    let t1 = t1 + 0.75n
+    let t2 = t2 + 0.75n
+    let t3 = t3 + 0.75n
+    let t4 = t4 + 0.75n
     let tlatch = edge + 0.4*period
-    let input = vsup
-    let residue = vsup
+    let input1 = vsup
+    let input2 = vsup
+    let residue1 = vsup
+    let residue2 = vsup
     let high = vsup/2
     let low = vsup/2
-    meas tran input find held2 at=$&tinput
-    meas tran residue find held1 at=$&tresidue
+    meas tran input1 find c1s2 at=$&t1
+    meas tran input2 find c2s2 at=$&t2
+    meas tran residue1 find c1s1 at=$&t3
+    meas tran residue2 find c2s1 at=$&t4
     meas tran high find v(d2h) at=$&tlatch
     meas tran low find v(d2l) at=$&tlatch
+    let input = (input1 + input2)/2
+    let residue = (residue1 + residue2)/2
     let index = index + 1
     echo "record point $&index input $&input residue $&residue high $&high low $&low"
   end

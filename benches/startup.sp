@@ -30,7 +30,7 @@ rob2n ob2n vcmb 1k
 .control
 set num_threads=1
 save v(xadc.vbp) v(xadc.vbpc) v(xadc.vbn) v(xadc.vbnc) v(vbpb) v(vbpcb) v(vbnb) v(vbncb)
-+ v(xadc.s1p) v(xadc.s1n) v(xadc.s2p) v(xadc.s2n)
++ v(xadc.s1p) v(xadc.s1n) v(xadc.s2p) v(xadc.s2n) v(xadc.xs1.ser) v(xadc.xs2.ser)
 tran 0.5n $&tstop
 
 * bias ready: the last time a line is off its final value by more than 1%
@@ -49,24 +49,48 @@ foreach line xadc.vbp xadc.vbpc xadc.vbn xadc.vbnc vbpb vbpcb vbnb vbncb
   end
 end
 
-* common mode of each ota 40 ns into configuration b (stage 1) and 5 ns before the end of
-* configuration a (stage 2), every period; ready when it stays within 1% of its last value
+* common mode of each ota 40 ns into configuration b (stage 1, P1) and 5 ns before the end of
+* configuration a (stage 2, P2), in every period where the ota amplifies; ready when it stays
+* within 1% of its last value
+let cm_s1 = v(xadc.s1p)/2 + v(xadc.s1n)/2
+let cm_s2 = v(xadc.s2p)/2 + v(xadc.s2n)/2
+let ser_s1 = v(xadc.xs1.ser)
+let ser_s2 = v(xadc.xs2.ser)
 let cm_ready = 0
-foreach stage s1 s2
-  let edge = 10n + period
-  let final = 0
-  let count = 0
-  while edge + period < tstop
-    if stage eq 's1'
-      let at = edge + 40n
-    else
-      let at = edge + period/2 - 5n
-    end
-    let value = 0
-    meas tran value find v(xadc.$stage\p)/2 + v(xadc.$stage\n)/2 at=$&at
-    let count = count + 1
-    let edge = edge + period
+foreach stage 1 2
+  let offset = 40n
+  if $stage = 2
+    let offset = period/2 - 5n
   end
+  foreach pass 1 2
+    let edge = 10n
+    while edge + period < tstop
+      let at = edge + offset
+      let amplifying = 0
+      meas tran amplifying find ser_s$stage at=$&at
+      if amplifying > 0.9
+        let value = 0
+        meas tran value find cm_s$stage at=$&at
+        if $pass = 1
+          let last = value
+        else
+          if abs(value - last) > 0.01*last
+            if at > cm_ready
+              let cm_ready = at
+            end
+          end
+        end
+      end
+      let edge = edge + period
+    end
+  end
+end
+
+if missing = 0
+  let bias_ready_us = bias_ready*1e6
+  let cm_ready_us = cm_ready*1e6
+  echo "bias_ready_us = $&bias_ready_us"
+  echo "cm_ready_us = $&cm_ready_us"
 end
 .endc
 .end

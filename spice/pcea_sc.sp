@@ -12,11 +12,11 @@ xs1pn plate1p SIG1 BUSP VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.
 xs1pp plate1p SIG1B BUSP VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; carries the upper half of the range at ss_cold
 xp1p sum1p SP1 VCMI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 400 ohm at 0.5 V, ss_cold
 xr1p sum1p SER SUMP VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; pole with the ota input far above the loop
-xf1pn plate1p FB1 OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1.3 kohm worst case, a few degrees of loop phase
+xf1pn plate1p FB1 OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1.4 kohm worst case, a few degrees of loop phase
 xf1pp plate1p FB1B OUTP VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; pairs with the nmos over 0.5 to 1.3 V
 xd1pp plate1p UP1B VREFP VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 1 kohm at 1.2 V, ss_cold
 xd1pn plate1p DN1 VREFN VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 0.8 kohm at 0.6 V, ss_cold
-xd1pcn plate1p MID1 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; gate at mid supply needs both devices
+xd1pcn plate1p MID1 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; vcm at mid supply needs both devices
 xd1pcp plate1p MID1B VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1.8 kohm at 0.9 V, ss_cold
 
 * c1 negative side
@@ -71,7 +71,7 @@ xd2ncp plate2n MID2B VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as
 * the output short and holds settle only a start point, so single low-vt devices are enough
 xhsp SUMP RST VCMI VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; has the whole sampling time
 xhsn SUMN RST VCMI VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; has the whole sampling time
-xhshort OUTP RST OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; tens of ns against the ota output
+xhshort OUTP RST OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 14 kohm at ss_cold, settles within the sampling phases
 xhop OUTP RST VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; helps the cmfb only
 xhon OUTN RST VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; helps the cmfb only
 .ends pcea_sc

@@ -18,10 +18,10 @@ xlogic PS1 PS2 PA PB PS1E PS2E SOC LAST DH hb DL lb
 + sig1 sig1b sig2 sig2b sp1 sp2 ser fb1 fb1b fb2 fb2b
 + up1 up1b mid1 mid1b dn1 dn1b up2 up2b mid2 mid2b dn2 dn2b rst ckab ckbb VDDD VSS stage_logic
 
-* wire loads, drive lines across the capacitor array
-cwsig1b sig1b VSS 10f
-cwsig2b sig2b VSS 10f
-cwfb1b fb1b VSS 10f
-cwfb2b fb2b VSS 10f
-cwser ser VSS 10f
+* drive lines across the capacitor array
+cwsig1b sig1b VSS 10f ; wire
+cwsig2b sig2b VSS 10f ; wire
+cwfb1b fb1b VSS 10f ; wire
+cwfb2b fb2b VSS 10f ; wire
+cwser ser VSS 10f ; wire
 .ends stage

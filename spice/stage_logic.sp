@@ -20,8 +20,8 @@ xtp5 ntrk PA tp2 VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xitrk ntrk trk VDDD VSS stage_logic_inv wn=0.5 wp=1 ; one gate input
 
 * cmfb clock complements
-xicka PS1 CKAB VDDD VSS stage_logic_inv wn=1 wp=2 ; cmfb switches and one gate
-xickb PS2 CKBB VDDD VSS stage_logic_inv wn=1 wp=2 ; cmfb switches and one gate
+xicka PS1 CKAB VDDD VSS stage_logic_inv wn=1 wp=2 ; one logic input and the cmfb port
+xickb PS2 CKBB VDDD VSS stage_logic_inv wn=1 wp=2 ; one logic input and the cmfb port
 
 * c1 signal and summing-plate switches
 xsig1 CKAB ntrk SIG1 VDDD VSS stage_logic_nand2 wn=2 wp=2 ; two lvt nmos gates and the driver below

@@ -18,14 +18,27 @@ proc codes::number {text what line_number} {
     return $text
 }
 
-# record: vdd, level and period lines; '#' starts a comment
-proc codes::read_record {path} {
+proc codes::slurp {path what} {
     if {![file exists $path]} {
-        fail "no record at $path"
+        fail "no $what at $path"
     }
     set channel [open $path]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# the run folder that signoff gives a bench's script
+proc codes::run_dir {} {
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        fail "SIGNOFF_DIR is not set"
+    }
+    return $::env(SIGNOFF_DIR)
+}
+
+# record: vdd, level and period lines; '#' starts a comment
+proc codes::read_record {path} {
+    set text [slurp $path record]
 
     set vdd ""
     set levels {}
@@ -226,12 +239,7 @@ proc codes::spread {values} {
 
 # the lines a deck echoed as "record ..." into a record file
 proc codes::extract {log_path record_path} {
-    if {![file exists $log_path]} {
-        fail "no simulator output at $log_path"
-    }
-    set channel [open $log_path]
-    set log [read $channel]
-    close $channel
+    set log [slurp $log_path "simulator output"]
     set lines {}
     foreach line [split $log \n] {
         if {[regexp {^record (.*)$} $line -> rest]} {

@@ -9,12 +9,14 @@ proc quit {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         quit "$name is not set"
     }
 }
-set run_dir $::env(SIGNOFF_DIR)
+if {[catch {codes::run_dir} run_dir]} {
+    quit $run_dir
+}
 set deck_path [file join $root benches conv.sp]
 
 # the deck's own includes are resolved against its folder

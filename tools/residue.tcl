@@ -1,6 +1,8 @@
 # usage: tclsh tools/residue.tcl   (run by signoff after benches/stage.sp, in SIGNOFF_DIR)
 # Fits the residue of the measured stage against its sampled input and prints the gain error.
 
+source [file join [file dirname [file normalize [info script]]] codes.tcl]
+
 namespace eval residue {}
 
 proc residue::fail {message} {
@@ -9,12 +11,9 @@ proc residue::fail {message} {
 
 # lines "point K input X residue R high H low L", volts; H and L are latch outputs
 proc residue::read_points {path} {
-    if {![file exists $path]} {
-        fail "no points at $path"
+    if {[catch {codes::slurp $path points} text]} {
+        fail $text
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
     set vdd ""
     set points {}
     set line_number 0
@@ -132,15 +131,9 @@ proc residue::fit {points} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set root [file dirname [file dirname [file normalize [info script]]]]
-    source [file join $root tools codes.tcl]
-    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-        puts stderr "stage: SIGNOFF_DIR is not set"
-        exit 1
-    }
-    set points_path [file join $::env(SIGNOFF_DIR) points.txt]
     if {[catch {
-        codes::extract [file join $::env(SIGNOFF_DIR) run.log] $points_path
+        set points_path [file join [codes::run_dir] points.txt]
+        codes::extract [file join [codes::run_dir] run.log] $points_path
         residue::fit [residue::read_points $points_path]
     } result]} {
         puts stderr "stage: $result"
