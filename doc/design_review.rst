@@ -38,12 +38,12 @@ limit was eased. A second reading of the plan added cases B1 to B3.
      - conv bench: offset_lsb and gain_err_pct against the ideal codes (project rows)
    * - R4
      - A delay from the bias current followed mu R^2 C and reached 160 ns at ss_cold, leaving
-       configuration a 45 ns; 45% duty starved it further.
+       configuration a 45 ns, and 45% duty starved it further.
      - serious
      - d is 60 ns from a MIM capacitor charged through res_high_po from a reference and compared
-       with a fixed fraction of it; loop time constant at most 7 ns.
-     - clockgen bench at 45% and 55% duty (project rows on d_ns and gap_ns); stage bench at 45%
-       duty
+       with a fixed fraction of it. The loop time constant is at most 7 ns.
+     - clockgen bench at 45% and 55% duty (project rows on d_ns and gap_ns), and the stage bench at
+       45% duty
    * - R5
      - Three converter-length runs at three corners, the mismatch run and the faults came to
        about 245 CPU-minutes.
@@ -55,7 +55,7 @@ limit was eased. A second reading of the plan added cases B1 to B3.
      - A 22 kohm threshold ladder pulled Vref 0.45% low through the 50 ohm sources, and with an
        offset of 0.4 LSB a level sat 1.07 LSB off the endpoint line.
      - moderate
-     - Threshold ladder of 240 kohm with MIM on its taps; gain error and offset budgeted at 0.1%
+     - Threshold ladder of 400 kohm with MIM on its taps. Gain error and offset are budgeted at 0.1%
        and 0.2 LSB.
      - conv bench, offset_lsb and gain_err_pct (project rows)
    * - R7

@@ -70,6 +70,10 @@ test endpoint-fit {outer levels at 10 and 1005 give -4 LSB of offset and -0.995%
         [expr {[dict get $result max_err_lsb] < 0.5}]
 } -result {1 1 1}
 
+test dead-loop {a converter whose decisions after D4 are all 0 misses by more than 10 LSB} -body {
+    expr {[dict get [codes::evaluate [case dead_after_d4]] max_err_lsb] > 10}
+} -result 1
+
 test figures-both-orders {the worst error does not depend on which level comes first} -body {
     set ideal {0 100 200 300}
     list [dict get [codes::figures $ideal {0 101 198 300}] max_err_lsb] \
