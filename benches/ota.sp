@@ -28,12 +28,16 @@ xc2p fbn dac sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xc1n outn fbp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xc2n fbp dac sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
-* next stage stands in as mim capacitors until pcea_sc and comp exist
-* 0.5 pF sampling capacitor and 50 fF for two comparator inputs, per side
-xcsp outp vcmi sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcsn outn vcmi sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcqp outp vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcqn outn vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* next stage in its first sampling phase: C1 on the outputs, its own ota held in reset
+xnext outp outn nsump nsumn noutp noutn vrefp vrefn vcm vcmi
++ vddd 0 0 vddd vddd vddd 0 0 vddd 0 vddd
++ 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd vddd vdda 0 pcea_sc
+xcomph outp outn thp thn 0 qh qhb vdda 0 comp
+xcompl outp outn thn thp 0 ql qlb vdda 0 comp
+vrefp vrefp 0 1.2
+vrefn vrefn 0 0.6
+vthp thp 0 0.975
+vthn thn 0 0.825
 
 * quiescent point
 * the summing nodes reach VCMI and the cmfb node its balance value through 1 GH, open above 1 kHz
