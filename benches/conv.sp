@@ -7,7 +7,7 @@
 .param lsb={1.2/1024}
 .param first={10n + 8*period}
 .param conversion={6*period}
-.param tstop={first + 17*conversion}
+.param tstop={first + 16*conversion + 10n}
 .csparam period={period} first={first} tstop={tstop}
 
 * codes 9 + 67 i: their low bits differ, so every decision is exercised

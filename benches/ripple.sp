@@ -7,7 +7,7 @@
 .param period=416.6667n duty=0.5 release=3.1u ripple_amp=15m
 .param lsb={1.2/1024}
 .param first={10n + 8*period}
-.param tstop={first + 17*6*period}
+.param tstop={first + 16*6*period + 10n}
 .param vin={0.75*lsb/2}
 .csparam period={period} first={first} tstop={tstop}
 

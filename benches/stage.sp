@@ -7,14 +7,13 @@
 .param period=416.6667n duty=0.45 release=2.1u ripple_amp=0 ripple_phase=0
 .param lsb={1.2/1024}
 .param first={10n + 6*period}
-.param tstop={first + 12*period}
+.param tstop={first + 5*period + 10n}
 .csparam period={period} first={first} tstop={tstop}
 
-* codes 53 and 969 put stage 2's inputs in all three bands within two conversions
-.param c0=53 c1=969
-.func vin(c) {(c - 511.5)*lsb/2}
-vinp inp 0 pwl(0 {0.9+vin(c0)} {first+3*period} {0.9+vin(c0)} {first+3*period+1n} {0.9+vin(c1)})
-vinn inn 0 pwl(0 {0.9-vin(c0)} {first+3*period} {0.9-vin(c0)} {first+3*period+1n} {0.9-vin(c1)})
+* code 969 gives stage 2 the inputs 0.472, 0.089, -0.244 and 0.225 V, in all three bands
+.param vin={(969 - 511.5)*lsb/2}
+vinp inp 0 {0.9 + vin}
+vinn inn 0 {0.9 - vin}
 
 .control
 set num_threads=1
@@ -40,9 +39,9 @@ echo "record vdd $&vsup"
 * once that plate floats too, the signal switch's charge moves the voltage across the capacitor
 * through the summing plate's parasitic without changing the stored charge.
 * stage 2 takes its input from stage 1 in P4 (C1) and P1 (C2) and gives its residue to
-* stage 1 in P2 (C1) and P3 (C2); periods 1 to 4 of each conversion
+* stage 1 in P2 (C1) and P3 (C2), in periods 1 to 4 of the conversion
 let index = 0
-foreach conversion 0 6
+foreach conversion 0
   foreach period 1 2 3 4
     let edge = first + ($conversion + $period)*period
     let previous = edge - period/2

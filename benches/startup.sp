@@ -86,6 +86,15 @@ foreach stage 1 2
   end
 end
 
+* a line still moving in the last 2 us of the run has not been shown to settle
+if bias_ready > tstop - 2u
+  echo "error: a bias line is still moving at $&bias_ready s"
+  let missing = missing + 1
+end
+if cm_ready > tstop - 2u
+  echo "error: an output common mode is still moving at $&cm_ready s"
+  let missing = missing + 1
+end
 if missing = 0
   let bias_ready_us = bias_ready*1e6
   let cm_ready_us = cm_ready*1e6
