@@ -1,4 +1,4 @@
-* lichen-cyclic: one conversion at the configured reltol and ten times tighter, digits and residues compared
+* lichen-cyclic: one conversion at the configured tolerances and at reltol 1e-5 and trtol 1, compared
 .include ../spice/stage.sp
 .include ../spice/adc.sp
 .include harness.sp
@@ -23,6 +23,7 @@ foreach run 1 2
   if $run = 2
     set tag = b
     option reltol=1e-5
+    option trtol=1
   end
   tran 0.5n $&tstop
   let points = length(time)

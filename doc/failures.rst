@@ -20,10 +20,22 @@ Converter
 A comparator decision came out wrong in the converter alone
    In the first converter run at tt, stage 1 latched D5 = 0 for an input of -0.42 V, although the
    same comparator, replayed with the same input waveforms, decided correctly. The StrongARM
-   regenerates within about 0.3 ns, and ngspice took one 0.5 ns step across the whole decision and
-   accepted it. Every simulation now runs with ``trtol=1`` (``[spice] options`` in
-   ``signoff/adc.toml``), which makes the truncation-error control resolve the regeneration. It
-   costs about 40% more CPU time on the converter benches.
+   regenerates within about 0.3 ns, and ngspice at reltol 1e-3 took one 0.5 ns step across the
+   whole decision and accepted it. ``trtol=1`` cured it first. The tighter reltol below cures it
+   too, and replaced it.
+
+The sequencer skipped a period at reltol 1e-3
+   The transient accuracy check converted one level at reltol 1e-3 and at 1e-5. At 1e-3 the
+   gate netlist of ``adc_seq`` raised LAST one period early, so that conversion had five periods
+   and one decision and 0.44 LSB of residue differed. At reltol 1e-4 the same check agrees with
+   1e-5 to 0.001 LSB, so every simulation runs at reltol 1e-4 (``[spice] options`` in
+   ``signoff/adc.toml``).
+
+Converter benches ran out of time in CI
+   The first whole sign-off in a clean clone stopped conv and ripple at their 30-minute limit: the
+   stock ngspice of CI runs the converter several times slower than the build used while
+   designing. The simulations now use the KLU solver, which took 30% off a converter run, the
+   stage bench converts one level instead of two, and the converter benches may run 90 minutes.
 
 Configuration b is not a small step (open)
    The plan expected configuration b to settle only the small step left by the capacitor swap.
