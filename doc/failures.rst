@@ -42,7 +42,7 @@ Configuration b is not a small step (open)
    When the swap connects C2's plate, which sat at the DAC voltage, to the OTA output, and the next
    stage's C2 connects with the plate voltage it kept from its own last amplification, the output
    steps by up to 0.8 V differential and has d - 3 ns to settle. The stage bench reads a gain error
-   of 0.085% at tt without mismatch, above the 0.05% budget. No fix is in yet: a longer d runs
+   of 0.082% at tt without mismatch, above the 0.05% budget. No fix is in yet: a longer d runs
    into the 80 ns limit at ss_cold, so a faster OTA or a next-stage C2 that tracks from the first
    sampling phase is needed. Row ``residue_gain`` is pending.
 

@@ -2,101 +2,105 @@ Measurements
 ============
 
 Figures here come from the schematic at tt unless a corner is named, and each names the command
-that made it. CPU times are user plus system seconds of one ngspice thread, taken with
-``/usr/bin/time`` around ``signoff sim signoff/adc.toml BENCH --corner tt`` on an 8-core machine
-with other runs in parallel, so they carry some load.
+that made it.
 
 Simulation settings
 -------------------
 
-Every simulation runs with ``reltol=1e-4 trtol=1`` (``[spice] options`` in
-``signoff/adc.toml``). Two failures set them, both described in doc/failures.rst: at the default
-``trtol`` a StrongARM decision fell inside one time step and came out wrong, and at
-``reltol=1e-3`` the sequencer's gate netlist skipped a state, which cut a conversion to five
-periods.
+Every simulation runs at ``reltol=1e-4`` with the KLU solver (``[spice] options`` in
+``signoff/adc.toml``). At the default reltol of 1e-3 the sequencer's gate netlist skipped a
+state and a comparator decision came out wrong, as doc/failures.rst describes. KLU takes about
+30% off a converter run and gives the same digits.
 
 Transient accuracy
 ------------------
 
-``make accuracy`` converts one level (code 612) twice, at the configured options and with
-``reltol=1e-5``, and compares the eleven decisions and every residue, referred to the input by
-its stage gain of 2 to the power of the decision number.
+``make accuracy`` converts one level (code 612) twice, at the configured options and at
+``reltol=1e-5`` with ``trtol=1``, and compares the eleven decisions and every residue, referred to
+the input by its stage gain of 2 to the power of the decision number.
 
 .. list-table::
    :header-rows: 1
 
-   * - Runs compared
+   * - Run compared with the tight one
      - Decisions changed
      - Largest residue change
      - Time points
-   * - reltol 1e-3 against 1e-5 (trtol 1)
+   * - reltol 1e-3, trtol 1
      - 1
      - 0.44 LSB
      - 12668 and 27584
-   * - reltol 1e-4 against 1e-5 (trtol 1)
+   * - reltol 1e-4, KLU (the project's setting)
      - 0
-     - 0.0002 LSB
-     - 25562 and 44318
+     - 0.0015 LSB
+     - 17797 and 44310
 
-The first pair fails the 0.05 LSB requirement: at reltol 1e-3 the sequencer raised LAST one period
-early. The second pair meets it, so reltol 1e-4 is the project's setting.
+The first run fails the 0.05 LSB requirement, because the sequencer raised LAST one period early.
+The second meets it.
 
 CPU time
 --------
+
+CI runs the stock ngspice 45, and the times below are from that build. The whole ``signoff run``
+in a clean clone (``bash .ci/run``, 8 cores, up to 8 runs at once) took 32 minutes and 218
+CPU-minutes. Each bench's time is the wall time of its run within that sign-off, which is close to its CPU time because no
+more runs than cores were going.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Simulated
-     - CPU at tt
+     - Time at tt
      - Budget
-   * - two conversions of the whole converter, timed as soon as its netlist existed
-       (reltol 1e-3, default trtol)
+   * - two conversions of the whole converter, timed as soon as its netlist existed, with the
+       faster development build of ngspice at reltol 1e-3
      - 6.6 us
      - 39 s
      -
-   * - the same with the final options
+   * - the same with the stock build and the final options (``/usr/bin/time``, CPU)
      - 6.6 us
-     - 90 s
+     - 183 s
      -
-   * - conv
-     - 45.8 us
-     - 466 s
+   * - conv, each corner
+     - 43.3 us
+     - 16.6 min
      - 14 min
-   * - ripple, each phase
-     - 45.8 us
-     - 454 s
+   * - ripple, each phase and corner
+     - 43.3 us
+     - 16.5 and 17.1 min
      - 12 min
    * - stage, each sample
-     - 7.5 us
-     - 84 s
-     - 45 s
+     - 4.6 us
+     - 1.7 to 2.1 min
+     - 0.75 min
    * - power
      - 10.8 us
-     - 119 s
-     - 60 s
+     - 4.3 min
+     - 1 min
    * - startup
      - 8 us
-     - 95 s
-     - 60 s
+     - 3.0 min
+     - 1 min
    * - clockgen, both duties
      - 2 x 3 us
-     - 51 s
-     - 60 s
+     - 1.8 min
+     - 1 min
    * - ota
      - ac
-     - 2.5 s
-     - 60 s
+     - 0.2 min
+     - 1 min
    * - boost
      - ac
-     - 2.9 s
-     - 60 s
+     - 0.1 min
+     - 1 min
 
-The stage, power and startup benches miss their budgets by 1.9, 2.0 and 1.6 times. Each simulates
-the whole converter (590 MOSFETs and 13 logic cells), and reltol 1e-4 doubles the number of time
-points against the budget's assumption of 1e-3. The whole ``signoff run`` took SIGNOFF_WALL of
-wall time and SIGNOFF_CPU CPU-minutes on 8 cores (``make test`` in a fresh clone).
+Every bench that simulates the whole converter misses its budget: conv by 1.2 times, ripple by
+1.4, stage by 2.8, power by 4.3 and startup by 3. What costs it is the converter itself (590
+MOSFETs and 13 logic cells) at reltol 1e-4, which the accuracy check requires, in the stock
+ngspice. The clockgen bench, loaded by the logic of both stages, misses by 1.8 times. The stage bench was cut from two conversions to one for this reason, and the whole
+sign-off just exceeds the 30 minutes that CI aims at. On a 2-core machine it would take about two
+hours.
 
 Transistor count
 ----------------
@@ -139,8 +143,9 @@ each capacitor.
 Amplifier
 ---------
 
-``signoff sim signoff/adc.toml ota --corner C``, with the OTA loaded by the stage's feedback network
-and the next stage's sampling capacitor and comparators as kit MIM capacitors:
+``signoff sim signoff/adc.toml ota --corner C``, with the OTA loaded by its own feedback network
+and by the next stage's pcea_sc, which has C1 on the outputs as in its first sampling phase, and
+its two comparators:
 
 .. list-table::
    :header-rows: 1
@@ -152,19 +157,19 @@ and the next stage's sampling capacitor and comparators as kit MIM capacitors:
      - CM phase margin
    * - tt
      - 94.8 dB
-     - 68.8 MHz
-     - 86.8 deg
-     - 85.7 deg
+     - 64.0 MHz
+     - 89.1 deg
+     - 89.7 deg
    * - ss_cold
-     - 98.5 dB
-     - 57.0 MHz
-     - 87.1 deg
-     - 85.8 deg
+     - 98.4 dB
+     - 55.8 MHz
+     - 91.4 deg
+     - 93.6 deg
    * - ff_hot
      - 87.6 dB
-     - 85.0 MHz
-     - 86.5 deg
-     - 85.5 deg
+     - 78.1 MHz
+     - 88.4 deg
+     - 88.7 deg
 
 Each OTA draws about 186 uA at tt, and the bias block 41 uA.
 

@@ -25,8 +25,8 @@ three corners, and the parts listed under Status are not built yet.
 ## Results
 
 Every figure below is from the schematic (transistor netlists with junction areas and estimated
-wire loads, no layout), simulated in ngspice through `signoff run signoff/adc.toml`. Only the last
-line SIGNOFF PASS of that command means signed off, and it does not say so yet.
+wire loads, no layout), simulated in ngspice by `signoff run signoff/adc.toml` in a clean clone
+(`bash .ci/run`), which ends with SIGNOFF OPEN. Only a last line of SIGNOFF PASS means signed off.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -34,10 +34,10 @@ line SIGNOFF PASS of that command means signed off, and it does not say so yet.
 | conv_offset, conv_gain (project rows) | ±2 LSB, ±0.5% | 0, 0 | 0, 0 | 0, 0 |
 | ripple_spread at ripple phases 0 and 45 degrees | 2 LSB | 0, 0 | 0, 0 | 0, 0 |
 | power at 400 kS/s, references excluded | 3.2 mW | 0.68 mW | | |
-| residue_gain, stage bench, 10 mismatch samples | 0.1% | 0.045 to 0.21% | 0.004 to 0.14% | 0.078 to 0.24% |
-| ota_gain | 80 dB | 94.8 dB | 98.5 dB | 87.6 dB |
-| ota_phase_margin | 60° | 86.8° | 87.1° | 86.5° |
-| cmfb_phase_margin | 45° | 85.7° | 85.7° | 85.5° |
+| residue_gain, stage bench, 10 mismatch samples | 0.1% | 0.048 to 0.178% | 0.002 to 0.159% | 0.080 to 0.220% |
+| ota_gain | 80 dB | 94.8 dB | 98.4 dB | 87.6 dB |
+| ota_phase_margin | 60° | 89.1° | 91.4° | 88.4° |
+| cmfb_phase_margin | 45° | 89.7° | 93.6° | 88.7° |
 | booster_phase_margin | 45° | 73.4° | 73.8° | 73.0° |
 | bias_startup (worse of a 1 µs ramp and a start from zero current) | 10 µs | 2.0 µs | 3.0 µs | 1.8 µs |
 | cmfb_startup | 10 µs | 1.9 µs | 2.7 µs | 2.1 µs |
@@ -48,10 +48,10 @@ The 16 conversion levels sit at the centres of codes 9 + 67 i, so an error under
 not move a code, and 0 LSB means that every level converted to its own code. The residue gain row
 is not met (see Status). The model, logic and flow rows have no bench yet.
 
-The OTA's unity-gain frequency under the full load is 68.8 MHz at tt, 57.0 MHz at ss_cold and
-85.0 MHz at ff_hot (`signoff sim signoff/adc.toml ota --corner C`). doc/measurements.rst gives
-the CPU time of every bench, the transistor count, the transient accuracy check and the phase
-lengths.
+The OTA's unity-gain frequency, loaded by the next stage's pcea_sc and comparators, is 64.0 MHz
+at tt, 55.8 MHz at ss_cold and 78.1 MHz at ff_hot (`signoff sim signoff/adc.toml ota --corner C`).
+doc/measurements.rst gives the CPU time of every bench, the transistor count, the transient
+accuracy check and the phase lengths.
 
 ## Use
 
