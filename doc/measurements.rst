@@ -137,7 +137,7 @@ Transistor count
      - 1
 
 The converter has 590 analog MOSFETs against a budget of 600, and adc_seq has 13 kit cells against
-25. The stage logic alone is 228 of them, against the 160 planned: its DAC drives are decoded for
+25. The stage logic is the largest share, 228 of them, because its DAC drives are decoded for
 each capacitor.
 
 Amplifier

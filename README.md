@@ -95,8 +95,8 @@ rising edges of periods 1 to 5.
 
 ## Status
 
-signoff/pending lists what is open, and CI prints it. In short: the residue gain row misses its
-limit at every corner because configuration b has only d − 3 ns to settle a step that the plan
-took to be small (doc/failures.rst); the real-number model, the conversion control with RSD
-correction and its OpenROAD flow, the layout of the stage core, the remaining planted faults and
-the datasheet are not built yet.
+signoff/pending lists what is open, and CI prints it. The residue gain row misses its limit at
+every corner, because configuration b has only d − 3 ns to settle a step that the plan took to be
+small (doc/failures.rst). The real-number model, the conversion control with RSD correction and
+its OpenROAD flow, the layout of the stage core, the remaining planted faults and the datasheet
+are not built yet.
