@@ -32,14 +32,12 @@ cbusp busp 0 1.2p
 cbusn busn 0 1.2p
 xseq P4 VDDD soc last VDDD 0 adc_seq
 
-vthp thp 0 0.975
-vthn thn 0 0.825
 vcmp cmpp 0 0.95
 vcmn cmpn 0 0.85
-xcomp1h cmpp cmpn thp thn L1 q1h q1hb VDDA 0 comp
-xcomp1l cmpp cmpn thn thp L1 q1l q1lb VDDA 0 comp
-xcomp2h cmpp cmpn thp thn L2 q2h q2hb VDDA 0 comp
-xcomp2l cmpp cmpn thn thp L2 q2l q2lb VDDA 0 comp
+xcomp1h cmpp cmpn THP THN L1 q1h q1hb VDDA 0 comp
+xcomp1l cmpp cmpn THN THP L1 q1l q1lb VDDA 0 comp
+xcomp2h cmpp cmpn THP THN L2 q2h q2hb VDDA 0 comp
+xcomp2l cmpp cmpn THN THP L2 q2l q2lb VDDA 0 comp
 
 .control
 set num_threads=1

@@ -5,8 +5,11 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vcmsrc vcmsrc 0 0.9
 rcm vcmsrc vcm 50
-vcmi vcmi 0 0.5
-vdac dac 0 0.9
+vrefpsrc vrefpsrc 0 1.2
+vrefnsrc vrefnsrc 0 0.6
+rrefp vrefpsrc vrefp 50
+rrefn vrefnsrc vrefn 50
+xref vrefp vrefn vcm thp thn vcmi vdly vdda 0 refnet
 
 xbias vbp vbpc vbn vbnc vdda 0 bias
 
@@ -24,9 +27,9 @@ xcmfb outp outn cmcfb vcm vbn 0 0 0 ota_cmfb
 
 * feedback network, c1 = c2 = 0.5 pF per side
 xc1p outp fbn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc2p fbn dac sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xc2p fbn vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xc1n outn fbp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc2n fbp dac sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xc2n fbp vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * next stage in its first sampling phase: C1 on the outputs, its own ota held in reset
 xnext outp outn nsump nsumn noutp noutn vrefp vrefn vcm vcmi
@@ -34,10 +37,6 @@ xnext outp outn nsump nsumn noutp noutn vrefp vrefn vcm vcmi
 + 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd vddd vdda 0 pcea_sc
 xcomph outp outn thp thn 0 qh qhb vdda 0 comp
 xcompl outp outn thn thp 0 ql qlb vdda 0 comp
-vrefp vrefp 0 1.2
-vrefn vrefn 0 0.6
-vthp thp 0 0.975
-vthn thn 0 0.825
 
 * quiescent point
 * the summing nodes reach VCMI and the cmfb node its balance value through 1 GH, open above 1 kHz

@@ -145,7 +145,7 @@ Amplifier
 
 ``signoff sim signoff/adc.toml ota --corner C``, with the OTA loaded by its own feedback network
 and by the next stage's pcea_sc, which has C1 on the outputs as in its first sampling phase, and
-its two comparators:
+its two comparators. References come from refnet, fed through 50 ohm:
 
 .. list-table::
    :header-rows: 1
@@ -159,17 +159,17 @@ its two comparators:
      - 94.8 dB
      - 64.0 MHz
      - 89.1 deg
-     - 89.7 deg
+     - 88.5 deg
    * - ss_cold
      - 98.4 dB
      - 55.8 MHz
      - 91.4 deg
-     - 93.6 deg
+     - 91.3 deg
    * - ff_hot
      - 87.6 dB
      - 78.1 MHz
      - 88.4 deg
-     - 88.7 deg
+     - 87.8 deg
 
 Each OTA draws about 186 uA at tt, and the bias block 41 uA.
 

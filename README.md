@@ -37,7 +37,7 @@ wire loads, no layout), simulated in ngspice by `signoff run signoff/adc.toml` i
 | residue_gain, stage bench, 10 mismatch samples | 0.1% | 0.048 to 0.178% | 0.002 to 0.159% | 0.080 to 0.220% |
 | ota_gain | 80 dB | 94.8 dB | 98.4 dB | 87.6 dB |
 | ota_phase_margin | 60° | 89.1° | 91.4° | 88.4° |
-| cmfb_phase_margin | 45° | 89.7° | 93.6° | 88.7° |
+| cmfb_phase_margin | 45° | 88.5° | 91.3° | 87.8° |
 | booster_phase_margin | 45° | 73.4° | 73.8° | 73.0° |
 | bias_startup (worse of a 1 µs ramp and a start from zero current) | 10 µs | 2.0 µs | 3.0 µs | 1.8 µs |
 | cmfb_startup | 10 µs | 1.9 µs | 2.7 µs | 2.1 µs |
@@ -46,7 +46,9 @@ wire loads, no layout), simulated in ngspice by `signoff run signoff/adc.toml` i
 
 The 16 conversion levels sit at the centres of codes 9 + 67 i, so an error under half an LSB does
 not move a code, and 0 LSB means that every level converted to its own code. The residue gain row
-is not met (see Status). The model, logic and flow rows have no bench yet.
+is not met (see Status). The model, logic and flow rows have no bench yet. The three OTA rows
+were rerun with `signoff sim signoff/adc.toml ota --corner C` after the bench took its
+references from refnet, which moved only the CMFB margin.
 
 The OTA's unity-gain frequency, loaded by the next stage's pcea_sc and comparators, is 64.0 MHz
 at tt, 55.8 MHz at ss_cold and 78.1 MHz at ff_hot (`signoff sim signoff/adc.toml ota --corner C`).
