@@ -3,7 +3,7 @@
 .include ../spice/adc.sp
 .include harness.sp
 
-.param period=416.6667n duty=0.5 release=3.1u ripple_amp=0 ripple_phase=0
+.param period=416.6667n duty=0.5 release=3.1u ripple_amp=0 ripple_phase=0 ripple_step=0
 .param lsb={1.2/1024}
 .param first={10n + 8*period}
 .param conversion={6*period}

@@ -1,10 +1,18 @@
 * converter in its bench: supplies, reset, clock, references and output loads
-* the including deck sets period, duty, release, first, ripple_amp and ripple_phase
+* the including deck sets period, duty, release, first, ripple_amp, ripple_phase and ripple_step
 
 * supplies ramp in 1 us, VDDA with its ripple from the first conversion on
 vddad vdda_dc 0 pwl(0 0 1u {vdd})
-vripple vdda vdda_dc sin(0 {ripple_amp} 1.1meg {first} 0 {ripple_phase})
+bripple vdda vdda_dc v = {ripple_amp}*(time >= {first})*sin(2*pi*1.1meg*(time - {first})
++ + pi/180*({ripple_phase} + {ripple_step}*(time >= {ripple_switch})))
 vddd vddd 0 pwl(0 0 1u {vddd})
+
+* The ripple phase steps where sin(x) equals sin(x + ripple_step), the last such point before the
+* ninth conversion, so that the supply stays continuous and conversions nine to sixteen start at
+* phases between those of the first eight.
+.param ripple_degrees={360*1.1meg*8*6*period + ripple_phase}
+.param ripple_switch={first + (90 - ripple_step/2 - ripple_phase
++ + 180*floor((ripple_degrees - 90 + ripple_step/2)/180))/(360*1.1meg)}
 
 * first conversion on the rising edge after the release of reset
 vrst rst 0 pwl(0 0 {release} 0 {release + 1n} {vddd})

@@ -3,8 +3,8 @@
 .include ../spice/adc.sp
 .include harness.sp
 
-* ripple_phase comes from the row, in degrees at the start of the first conversion
-.param period=416.6667n duty=0.5 release=3.1u ripple_amp=15m
+* ripple_step comes from the row, in degrees
+.param period=416.6667n duty=0.5 release=3.1u ripple_amp=15m ripple_phase=0
 .param lsb={1.2/1024}
 .param first={10n + 8*period}
 .param tstop={first + 16*6*period + 10n}

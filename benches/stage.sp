@@ -4,7 +4,7 @@
 .include harness.sp
 
 * CLK at 45% duty puts stage 2's configuration a (P2) in the short half
-.param period=416.6667n duty=0.45 release=2.1u ripple_amp=0 ripple_phase=0
+.param period=416.6667n duty=0.45 release=2.1u ripple_amp=0 ripple_phase=0 ripple_step=0
 .param lsb={1.2/1024}
 .param first={10n + 6*period}
 .param tstop={first + 5*period + 10n}
