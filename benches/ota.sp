@@ -1,4 +1,5 @@
 lichen-cyclic ota: open-loop gain, differential and common-mode loop margins in the amplify phase
+.include ../spice/ota.sp
 
 * supplies and references
 vdda vdda 0 {vdd}
@@ -15,7 +16,7 @@ xbias vbp vbpc vbn vbnc vdda 0 bias
 
 * second ota on the same bias, held in reset
 * both cmfb phases are closed, so its control node sits at VBN and its outputs at VCM
-xtwin vcmi vcmi twinp twinn vcm vddd 0 vddd 0 vbp vbpc vbn vbnc vdda 0 ota
+xtwin vcmi vcmi twinp twinn vcm vddd vddd vbp vbpc vbn vbnc vdda 0 ota
 rtwinp twinp vcm 1k
 rtwinn twinn vcm 1k
 

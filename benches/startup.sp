@@ -1,9 +1,10 @@
 lichen-cyclic start-up: bias lines and output common modes after the supplies ramp from 0 V
+.include ../spice/ota.sp
 .include ../spice/stage.sp
 .include ../spice/adc.sp
 .include harness.sp
 
-.param period=416.6667n duty=0.5 release=3.1u ripple_amp=0 ripple_phase=0
+.param period=416.6667n duty=0.5 release=3.1u ripple_amp=0 ripple_phase=0 ripple_step=0
 .param first={10n + 8*period}
 .param tstop=8u
 .csparam period={period} tstop={tstop}
@@ -20,8 +21,8 @@ xbiasb vbpb vbpcb vbnb vbncb vddb 0 bias
 .ic v(vbpb)={vdd} v(vbpcb)={vdd} v(vbnb)=0 v(vbncb)=0 v(xbiasb.src)=0
 
 * its load: two otas held in reset, as in the converter
-xotab1 vcmib vcmib ob1p ob1n vcmb vddb 0 vddb 0 vbpb vbpcb vbnb vbncb vddb 0 ota
-xotab2 vcmib vcmib ob2p ob2n vcmb vddb 0 vddb 0 vbpb vbpcb vbnb vbncb vddb 0 ota
+xotab1 vcmib vcmib ob1p ob1n vcmb vddb vddb vbpb vbpcb vbnb vbncb vddb 0 ota
+xotab2 vcmib vcmib ob2p ob2n vcmb vddb vddb vbpb vbpcb vbnb vbncb vddb 0 ota
 rob1p ob1p vcmb 1k
 rob1n ob1n vcmb 1k
 rob2p ob2p vcmb 1k

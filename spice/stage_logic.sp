@@ -29,17 +29,15 @@ xsig1b SIG1 SIG1B VDDD VSS stage_logic_inv wn=2 wp=4 ; two 20 um pmos gates, 140
 xips1e PS1E nps1e VDDD VSS stage_logic_inv wn=0.5 wp=1 ; one gate input
 xsp1 nps1e ntrk SP1 VDDD VSS stage_logic_nand2 wn=2 wp=2 ; two switch gates and one logic input
 
-* c2 signal switch, SIG2 = trk + PS2.!SOC + PS1.SOC
+* c2 signal switch, SIG2 = trk + PS1 + PS2.!SOC, so c2 follows the bus through both sampling phases
 xsn1 SIG2B trk VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pulls 140 fF down
 xsn2 SIG2B PS2 sgn1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series pair
 xsn3 sgn1 nsoc VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series pair
-xsn4 SIG2B PS1 sgn2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series pair
-xsn5 sgn2 SOC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series pair
+xsn4 SIG2B PS1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pulls 140 fF down
 xsp1a sgp1 trk VDDD VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; three in series drive 140 fF in 0.3 ns
 xsp2a sgp2 PS2 sgp1 VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; three in series
 xsp3a sgp2 nsoc sgp1 VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; three in series
 xsp4a SIG2B PS1 sgp2 VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; three in series
-xsp5a SIG2B SOC sgp2 VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; three in series
 xsig2 SIG2B SIG2 VDDD VSS stage_logic_inv wn=1 wp=2 ; two lvt nmos gates
 
 * c2 summing plate, SP2 = SP1 + !SOC.(PS1+PS2E)
