@@ -1,4 +1,4 @@
-lichen-cyclic ota: open-loop gain, differential and common-mode loop margins in the amplify phase
+lichen-cyclic ota: open-loop gain, differential and common-mode loop margins in configuration b of stage 2
 .include ../spice/ota.sp
 
 * supplies and references
@@ -26,18 +26,23 @@ xnboost fp fn gnp gnn vbn vbp vbnc vdda 0 ota_nboost
 xpboost sp sn gpp gpn vbn vbp vbnc vbpc vdda 0 ota_pboost
 xcmfb outp outn cmcfb vcm vbn 0 0 0 ota_cmfb
 
-* feedback network, c1 = c2 = 0.5 pF per side
-xc1p outp fbn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc2p fbn vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc1n outn fbp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc2n fbp vcm sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+* own capacitors in configuration b: c2 in feedback, c1 on the dac at vcm
+xown vcm vcm fbn fbp outp outn vrefp vrefn vcm vcmi
++ 0 vddd 0 vddd 0 0 vddd 0 vddd vddd 0
++ 0 vddd vddd 0 0 vddd 0 vddd 0 vddd 0 vddd 0 vdda 0 pcea_sc
 
-* next stage in its first sampling phase: C1 on the outputs, its own ota held in reset
-xnext outp outn nsump nsumn noutp noutn vrefp vrefn vcm vcmi
-+ vddd 0 0 vddd vddd vddd 0 0 vddd 0 vddd
+* stage 1 as the load: the input multiplexer, held on stage 2 by its reset inputs, passes the
+* outputs to the bus, where the comparators and c2, in its second sampling phase, take them
+xmux vcm vcm outp outn busp busn 0 vddd vddd 0 vddd 0 inmux
+xnext busp busn nsump nsumn noutp noutn vrefp vrefn vcm vcmi
++ 0 vddd vddd 0 0 vddd 0 0 vddd 0 vddd
 + 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd 0 vddd vddd vdda 0 pcea_sc
-xcomph outp outn thp thn 0 qh qhb vdda 0 comp
-xcompl outp outn thn thp 0 ql qlb vdda 0 comp
+xcomph busp busn thp thn 0 qh qhb vdda 0 comp
+xcompl busp busn thn thp 0 ql qlb vdda 0 comp
+cws2p outp 0 60f
+cws2n outn 0 60f
+cwbusp busp 0 40f
+cwbusn busn 0 40f
 
 * quiescent point
 * the summing nodes reach VCMI and the cmfb node its balance value through 1 GH, open above 1 kHz
@@ -101,7 +106,8 @@ let amag = ac2.amag
 
 * figures, each from a measure that is checked
 * ugf_mhz is where the open-loop gain under the full load falls to 0 dB, and pm_deg is taken
-* from the loop gain with the stage's own feedback network, which crosses near 0.45 of it
+* from the loop gain through the stage's own switches and capacitors. tau_ns, the settling time
+* constant that the loop crossing predicts, is compared with the stage bench's transient.
 let fc = -1
 let fu = -1
 let fcc = -1
@@ -126,6 +132,8 @@ if phc > -999
     let pm = pm - 360
   end
   echo "pm_deg = $&pm"
+  let tau = 1e9/(2*pi*fc)
+  echo "tau_ns = $&tau"
 else
   echo "error: no phase at a differential loop crossing"
 end

@@ -6,9 +6,9 @@ xset2 set_mid P3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xreset1 sel SOC reset_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; overpowers the latch pmos
 xreset2 reset_mid P4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; overpowers the latch pmos
 xlatbn sel_b sel VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-xlatbp sel_b sel VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, so the stacks win
+xlatbp sel_b sel VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, so the stacks win and the make comes 2 ns after the break
 xlatn sel sel_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-xlatp sel sel_b VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, so the stacks win
+xlatp sel sel_b VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, so the stacks win and the make comes 2 ns after the break
 
 * The capacitor pulls sel up with the supply, so the latch powers up selecting the input.
 xselc sel VDDD sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 35 ff
