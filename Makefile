@@ -3,7 +3,7 @@ KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 CONFIG := signoff/adc.toml
 CORNER ?= tt
 
-.PHONY: all conv sim accuracy test unit signoff records clean
+.PHONY: all conv sim accuracy test unit signoff records layout clean
 
 all: conv
 
@@ -37,6 +37,19 @@ signoff: spice/adc_seq.sp
 	signoff run $(CONFIG)
 
 test: unit signoff
+
+# drawn cells of the stage core, from the kit's device generators
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/pcea_sc.mag
+
+build/layout/pcea_sc.mag: layout/pcea_sc.tcl spice/pcea_sc.sp
+	mkdir -p build/layout
+	$(MAGIC) layout/pcea_sc.tcl < /dev/null > build/layout/pcea_sc.log 2>&1
+	grep '^CELL' build/layout/pcea_sc.log || (tail -20 build/layout/pcea_sc.log; exit 1)
+
+# the picture in layout/, redrawn by hand after a layout change
+layout/pcea_sc.png: build/layout/pcea_sc.mag layout/render.py
+	klayout -zz -rd gds=build/layout/pcea_sc.gds -rd png=$@ -r layout/render.py
 
 clean:
 	rm -rf build
