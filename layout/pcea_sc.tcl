@@ -136,21 +136,19 @@ set stub_b 6.0
 set ring_y -0.9
 set collect_y {}
 set shield_y {}
+set analog_y {}
 set index 0
-foreach net {sum1p sum2p shield sum2n sum1n shield plate1p plate2p plate2n plate1n shield} {
+foreach net {sum1p sum2p shield sum2n sum1n shield plate1p plate2p plate2n plate1n shield
+        SUMP shield SUMN shield VCMI OUTP OUTN BUSP BUSN VREFP VREFN VCM} {
     set y [expr {-1.8 - 0.8 * $index}]
     incr index
     if {$net eq "shield"} {
         lappend shield_y $y
-    } else {
+    } elseif {[string is lower [string index $net 0]]} {
         lappend collect_y $net $y
+    } else {
+        lappend analog_y $net $y
     }
-}
-set analog_y {}
-foreach net {VCMI SUMP SUMN shield OUTP OUTN BUSP BUSN VREFP VREFN VCM} {
-    set y [expr {-1.8 - 0.8 * $index}]
-    incr index
-    lappend analog_y $net $y
 }
 set local_y [expr {$y - 1.0}]
 set row_y [expr {$local_y - 7.8}]
@@ -347,6 +345,7 @@ foreach channel {1 3} {
             via3 $x [lindex $shield_y 0]
         } else {
             via3 $x $collect(sum$cap)
+            lappend ends(sum) $x
         }
     }
 }
@@ -357,6 +356,7 @@ foreach channel {0 2 4} {
         if {$channel == 2} {
             vwire m2 $x 0.3 $plate_bottom $plate_top
             via23 $x $collect(plate$cap)
+            lappend ends(plate) $x
         } else {
             vwire m2 $x 0.3 $plate_low $plate_top
         }
@@ -366,14 +366,16 @@ foreach cap $plate_order {
     hwire m4 $high($cap) 0.4 [expr {$array_x + [plate_track 0 0] - 0.5}] [expr {$array_x + [plate_track 4 3] + 0.5}]
 }
 
-# collecting lines and analog lines, the full width of the cell
-foreach y [concat [dict values $collect_y] $shield_y] {
-    hwire m4 $y 0.4 $left_x $right_x
-}
-foreach {net y} $analog_y {
+# shields and the lines of the low-impedance ports, the full width of the cell
+foreach y $shield_y {
     hwire m4 $y 0.4 $left_x $right_x
 }
 array set analog $analog_y
+foreach {net y} $analog_y {
+    if {$net ni {SUMP SUMN}} {
+        hwire m4 $y 0.4 $left_x $right_x
+    }
+}
 
 # switch row
 
@@ -446,6 +448,21 @@ foreach device $devices {
     }
 }
 
+# Collecting lines of one kind are all as long as the farthest track or descent of that
+# kind. The OTA's inputs run from the farthest series switch to the right edge, both
+# over the same length.
+foreach net $gap_nets x $descent_x {
+    lappend ends([string range $net 0 end-2]) $x
+}
+foreach {net y} $collect_y {
+    set xs $ends([string range $net 0 end-2])
+    hwire m4 $y 0.4 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}] [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
+}
+set xs [concat $reach(SUMP) $reach(SUMN)]
+foreach net {SUMP SUMN} {
+    hwire m4 $analog($net) 0.4 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}] $right_x
+}
+
 # local lines join each capacitor's strips to its descent from the collecting lines
 set labels {}
 foreach net $gap_nets x $descent_x {
@@ -493,7 +510,7 @@ foreach block $blocks x $block_x {
 # VSS spines at both edges: dummy ring, shields and the rail
 foreach x [list [expr {$left_x + 1.0}] [expr {$right_x - 1.0}]] {
     vwire m3 $x 0.42 $row_y $ring_y
-    foreach y [concat $ring_y $shield_y $analog(shield)] {
+    foreach y [concat $ring_y $shield_y] {
         via3 $x $y
     }
     via2 $x $row_y
