@@ -3,7 +3,7 @@ KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 CONFIG := signoff/adc.toml
 CORNER ?= tt
 
-.PHONY: all conv sim accuracy test unit signoff records clean
+.PHONY: all conv sim accuracy test unit signoff records layout clean
 
 all: conv
 
@@ -26,6 +26,13 @@ sim: spice/adc_seq.sp
 accuracy: spice/adc_seq.sp
 	-signoff sim $(CONFIG) accuracy --corner tt
 	grep -E '^(note|residue_change_lsb|digits_changed)' build/signoff/adc.sim.accuracy/spec/accuracy/tt/run.log
+
+# drawn leaves of the stage core, as .mag files in build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/ota.tcl </dev/null >ota.log 2>&1 || { tail -3 ota.log; false; }
+	grep '^CELL' build/layout/ota.log
 
 records:
 	tclsh tests/cases/make_records.tcl
