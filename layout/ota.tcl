@@ -4,14 +4,14 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set out [file join $root build layout]
 file mkdir $out
 
-# geometry in um on the 5 nm grid
+# boxes and vias, in um on the 5 nm grid
 
-proc g5 {v} {
+proc ongrid {v} {
     format %.3f [expr {round($v * 200) / 200.0}]
 }
 
 proc at {x0 y0 x1 y1} {
-    box values [g5 $x0]um [g5 $y0]um [g5 $x1]um [g5 $y1]um
+    box values [ongrid $x0]um [ongrid $y0]um [ongrid $x1]um [ongrid $y1]um
 }
 
 proc rect {layer x0 y0 x1 y1} {
@@ -34,7 +34,6 @@ proc via3 {x y} {
     sky130::via3_draw
 }
 
-# metal 1 up to a metal 3 pad
 proc up {x y} {
     via1 $x $y
     via2 $x $y
@@ -49,10 +48,10 @@ proc hline {layer y x0 x1 {w 0.4}} {
 }
 
 proc pin {net layer x0 y0 x1 y1} {
-    lappend ::pinlist($::current) [list $net $layer [g5 $x0] [g5 $y0] [g5 $x1] [g5 $y1]]
+    lappend ::pinlist($::current) [list $net $layer [ongrid $x0] [ongrid $y0] [ongrid $x1] [ongrid $y1]]
 }
 
-# tap strip under a metal 1 rail 0.6 um tall
+# tap under a metal 1 rail
 proc rail {type x0 x1 yc} {
     rect m1 $x0 [expr {$yc - 0.3}] $x1 [expr {$yc + 0.3}]
     rect ${type}sd [expr {$x0 + 0.2}] [expr {$yc - 0.205}] [expr {$x1 - 0.2}] [expr {$yc + 0.205}]
@@ -61,7 +60,8 @@ proc rail {type x0 x1 yc} {
     rect mcon [expr {$x0 + 0.4}] [expr {$yc - 0.085}] [expr {$x1 - 0.4}] [expr {$yc + 0.085}]
 }
 
-# one finger of a kit transistor, its gate contact on one side (t or b), placed by its gate centre
+# The kit's generator moves a finger off its origin when it has one gate contact, so each
+# finger is drawn once in a cell of its own and placed by its gate centre.
 proc finger {device w l side} {
     global centres
     set name [string map {. p} f_${device}_${w}_${l}_$side]
@@ -84,22 +84,22 @@ proc pitch {l} {
     expr {$l + 0.29}
 }
 
-proc padgap {device} {
+proc contact_gap {device} {
     expr {[string match p* $device] ? 0.32 : 0.275}
 }
 
-proc padhalf {l} {
+proc contact_half {l} {
     expr {max($l / 2.0 - 0.02, 0.145)}
 }
 
-# distance from the finger centre to the outer edge of a gate lane
+# finger centre to the outer edge of its gate bar
 proc reach {device w} {
-    expr {$w / 2.0 + [padgap $device] + 0.285}
+    expr {$w / 2.0 + [contact_gap $device] + 0.285}
 }
 
-# A row of islands centred on xc. An island lists stripes and gates, {s g s g ... s}; a gate
-# is NET/t or NET/b by the side of its contact, a dummy */t or */b, and NET/side/device
-# overrides the row's device. gaps is the diffusion break between islands, one or one each.
+# An island is {stripe gate stripe ... stripe}, nets of the diffusion stripes and gates. A gate
+# is NET/t or NET/b by the side of its contact, */t or */b a dummy, and NET/side/model
+# overrides the row's model. gaps are the diffusion breaks between islands.
 proc row {id device w l xc yc islands {gaps 1.1}} {
     global rowinfo centres
     set p [pitch $l]
@@ -121,7 +121,7 @@ proc row {id device w l xc yc islands {gaps 1.1}} {
             set cell [finger $model $w $l $side]
             lassign $centres($cell) cx cy
             set gx [expr {$x + $p / 2.0}]
-            getcell $cell child [g5 $cx]um [g5 $cy]um parent [g5 $gx]um [g5 $yc]um
+            getcell $cell child [ongrid $cx]um [ongrid $cy]um parent [ongrid $gx]um [ongrid $yc]um
             set s [llength $stripes]
             lappend gates [list $gx $name $side [expr {$s - 1}] $s]
             set x [expr {$x + $p}]
@@ -136,16 +136,15 @@ proc get {id key} {
     dict get $::rowinfo($id) $key
 }
 
-proc pady {id side} {
-    set d [expr {[get $id w] / 2.0 + [padgap [get $id device]]}]
+proc contact_y {id side} {
+    set d [expr {[get $id w] / 2.0 + [contact_gap [get $id device]]}]
     expr {[get $id yc] + ($side eq "t" ? $d : -$d)}
 }
 
-proc stripex {id s} {
+proc stripe_x {id s} {
     lindex [get $id stripes] $s 0
 }
 
-# x of the gates of a net with contacts on one side, in order
 proc pads {id side {net {}}} {
     set xs {}
     foreach gate [get $id gates] {
@@ -155,12 +154,12 @@ proc pads {id side {net {}}} {
     lsort -real $xs
 }
 
-# metal 1 bar over the gate contacts of one net on one side, optionally stretched to x0 or x1
+# gate bar of one net
 proc bar {id side net {x0 {}} {x1 {}}} {
     set xs [pads $id $side $net]
     if {$xs eq ""} {error "row $id has no $net contacts on side $side"}
-    set h [padhalf [get $id l]]
-    set y [pady $id $side]
+    set h [contact_half [get $id l]]
+    set y [contact_y $id $side]
     if {$side eq "t"} {
         set y0 [expr {$y - 0.115}]
         set y1 [expr {$y + 0.285}]
@@ -175,14 +174,14 @@ proc bar {id side net {x0 {}} {x1 {}}} {
     expr {($y0 + $y1) / 2.0}
 }
 
-proc bary {id side net} {
+proc bar_y {id side net} {
     lassign [dict get $::rowinfo($id) bar$side$net] x0 y0 x1 y1
     expr {($y0 + $y1) / 2.0}
 }
 
-# gate bar brought up to a metal 3 pad from x to x + dx, for a port
+# port on a gate bar
 proc stub {id side net x dx} {
-    set y [bary $id $side $net]
+    set y [bar_y $id $side $net]
     up $x $y
     set xa [expr {min($x, $x + $dx) - 0.2}]
     set xb [expr {max($x, $x + $dx) + 0.2}]
@@ -190,9 +189,9 @@ proc stub {id side net x dx} {
     pin $net m3 $xa [expr {$y - 0.2}] $xb [expr {$y + 0.2}]
 }
 
-# stripe s on metal 1 out to the rail at yrail, past the gate lane on that side
+# stripe out to a rail on metal 1
 proc tie {id s yrail} {
-    set sx [stripex $id $s]
+    set sx [stripe_x $id $s]
     set yc [get $id yc]
     set half [expr {[get $id w] / 2.0}]
     if {$yrail > $yc} {
@@ -203,8 +202,7 @@ proc tie {id s yrail} {
     dict lappend ::rowinfo($id) tied $s
 }
 
-# every stripe of a net tied to the rail
-proc tienet {id net yrail} {
+proc tie_net {id net yrail} {
     set s 0
     foreach stripe [get $id stripes] {
         if {[lindex $stripe 1] eq $net} {tie $id $s $yrail}
@@ -212,15 +210,15 @@ proc tienet {id net yrail} {
     }
 }
 
-# gate of each dummy on its outer stripes, which run to the rail at yrail; a stripe whose
-# other finger has a contact on the same side stays on its track
+# A dummy's gate is tied to its stripes on its contact side, except a stripe shared with a
+# finger that has its contact on that side too; that stripe stays on its track.
 proc dummies {id yrail} {
     set gates [get $id gates]
-    set h [padhalf [get $id l]]
+    set h [contact_half [get $id l]]
     foreach gate $gates {
         lassign $gate gx name side left right
         if {$name ne "*"} continue
-        set y [pady $id $side]
+        set y [contact_y $id $side]
         set xa [expr {$gx - $h}]
         set xb [expr {$gx + $h}]
         foreach s [list $left $right] {
@@ -230,7 +228,7 @@ proc dummies {id yrail} {
                 if {$ox != $gx && $oside eq $side && ($oleft == $s || $oright == $s)} {set free 0}
             }
             if {!$free} continue
-            set sx [stripex $id $s]
+            set sx [stripe_x $id $s]
             set xa [expr {min($xa, $sx - 0.115)}]
             set xb [expr {max($xb, $sx + 0.115)}]
             tie $id $s $yrail
@@ -239,8 +237,7 @@ proc dummies {id yrail} {
     }
 }
 
-# metal 2 tracks over the fingers, top first; an entry may hold several nets whose stripes
-# lie apart, which then share one track
+# metal 2 tracks over the fingers, top first; nets listed together share a track
 proc tracks {id entries} {
     set n [llength $entries]
     set w [get $id w]
@@ -276,7 +273,7 @@ proc tracks {id entries} {
     }
 }
 
-# via 2 from a net's track up to a metal 3 line at x
+# track up to metal 3 at x
 proc drop {id net x} {
     lassign [dict get [get $id tracks] $net] y x0 x1
     if {$x < $x0 + 0.2} {rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] $x0 [expr {$y + 0.2}]}
@@ -285,14 +282,14 @@ proc drop {id net x} {
     return $y
 }
 
-proc trackof {id net} {
+proc track_y {id net} {
     lindex [dict get [get $id tracks] $net] 0
 }
 
-# stripe s of a short finger to metal 3 at x: via 1 above (dy > 0) or below the middle,
-# so that the two stripes of a finger clear each other, and metal 2 across to x
+# A finger too short for tracks takes via 1 above the middle on one stripe and below it
+# on the other, so that the two clear each other.
 proc pinout {id s dy x} {
-    set sx [stripex $id $s]
+    set sx [stripe_x $id $s]
     set y [expr {[get $id yc] + $dy}]
     via1 $sx $y
     hline m2 $y $sx $x 0.36
@@ -301,20 +298,20 @@ proc pinout {id s dy x} {
     return $y
 }
 
-# the one stripe of a net up to metal 3, dy from the finger centre; returns its x
+# single stripe of a net up to metal 3
 proc lift {id net {dy 0}} {
     set s [lsearch -index 1 [get $id stripes] $net]
     if {$s < 0 || [lsearch -start [expr {$s + 1}] -index 1 [get $id stripes] $net] >= 0} {
         error "row $id has no single stripe on $net"
     }
-    set x [stripex $id $s]
+    set x [stripe_x $id $s]
     up $x [expr {[get $id yc] + $dy}]
     dict lappend ::rowinfo($id) tied $s
     return $x
 }
 
-# centroid order of two-finger units for pairs {a b n}: quads a b ... b a, an odd pair's
-# last couple in the middle
+# common-centroid order of two-finger units, pairs {a b n}; an odd pair's last couple
+# goes in the middle
 proc centroid {pairs} {
     set left {}
     set middle {}
@@ -336,7 +333,7 @@ proc centroid {pairs} {
     concat $left $middle [lreverse $left]
 }
 
-# one island of two-finger units on a shared source, a dummy at each end; units are {drain gate}
+# two-finger units {drain gate} on a shared source, dummies at the ends
 proc shared {source units side} {
     set island [list $source */$side $source]
     foreach unit $units {
@@ -346,7 +343,6 @@ proc shared {source units side} {
     lappend island */$side $source
 }
 
-# an island of n fingers from source, alternating source and drain
 proc alternate {source drain gate n} {
     set island [list $source]
     for {set i 1} {$i <= $n} {incr i} {
@@ -363,14 +359,12 @@ proc repeat {n args} {
     return $list
 }
 
-# finger width, length and model of {model w l nf}
-proc fw {device} {
+proc finger_size {device} {
     lassign $device model w l nf
-    list $model [g5 [expr {double($w) / $nf}]] $l
+    list $model [ongrid [expr {double($w) / $nf}]] $l
 }
 
-# MIM capacitor from the kit's generator, its capacitor layer centred on (x, y); h mirrors it
-# so that its bottom-plate contact is on the left. Returns the capacitor layer's box.
+# MIM capacitor centred on (x, y), bottom-plate contact on the left when mirrored (h)
 proc mim {w l x y {orient {}}} {
     global mims
     set name [string map {. p} mim_${w}_$l]
@@ -387,9 +381,9 @@ proc mim {w l x y {orient {}}} {
     set cx [expr {($x0 + $x1) / 2.0}]
     set cy [expr {($y0 + $y1) / 2.0}]
     if {$orient eq "h"} {
-        getcell $name h child 0 0 parent [g5 [expr {$x + $cx}]]um [g5 [expr {$y - $cy}]]um
+        getcell $name h child 0 0 parent [ongrid [expr {$x + $cx}]]um [ongrid [expr {$y - $cy}]]um
     } else {
-        getcell $name child 0 0 parent [g5 [expr {$x - $cx}]]um [g5 [expr {$y - $cy}]]um
+        getcell $name child 0 0 parent [ongrid [expr {$x - $cx}]]um [ongrid [expr {$y - $cy}]]um
     }
     list [expr {$x - ($x1 - $x0) / 2.0}] [expr {$y - ($y1 - $y0) / 2.0}] \
         [expr {$x + ($x1 - $x0) / 2.0}] [expr {$y + ($y1 - $y0) / 2.0}]
@@ -401,7 +395,7 @@ proc begin {name} {
     set ::pinlist($::current) {}
 }
 
-# flatten, label the ports in the schematic's order, and save
+# ports in the schematic's order
 proc finish {name} {
     set placed $::pinlist($::current)
     flatten $name
@@ -438,9 +432,7 @@ proc ota_core {} {
 
     begin ota_core
 
-    # rows from the top: top sources, PMOS cascodes, NMOS cascodes, sinks, input pair, tail.
-    # Matched pairs are common centroid; the cascodes' outer islands go to the N side, which
-    # evens out the folding-node load that the dummies beside them add.
+    # the N side outermost in the cascode rows evens out the folding-node loads
     set units {}
     foreach unit [centroid [list [list A B [expr {[lindex $ps 3] / 2}]]]] {
         lappend units [dict get {A {SP VBP/b} B {SN VBP/b}} $unit]
@@ -457,7 +449,7 @@ proc ota_core {} {
     set nb [alternate FN OUTN GNN/b $half]
     set r3 [list {VSS */t VSS} $nb $na [lreverse $na] [lreverse $nb] {VSS */t VSS}]
 
-    if {[lindex [fw $sink] 1] != [lindex [fw $cm] 1]} {
+    if {[lindex [finger_size $sink] 1] != [lindex [finger_size $cm] 1]} {
         error "the sinks and common-mode sinks share a row and need one finger width"
     }
     set units {}
@@ -479,24 +471,24 @@ proc ota_core {} {
     set ytop $y
     set y1 [expr {$y - 0.3}]
     set y [expr {$y - 0.6 - $gap}]
-    lassign [fw $ps] model w l
+    lassign [finger_size $ps] model w l
     set y [expr {$y - [reach $model $w]}]
     row r1 $model $w $l 0 $y $r1
     set y [expr {$y - [reach $model $w] - $gap}]
     set y2 [expr {$y - 0.3}]
     set y [expr {$y - 0.6 - $gap}]
-    lassign [fw $pc] model w l
+    lassign [finger_size $pc] model w l
     set y [expr {$y - [reach $model $w]}]
     row r2 $model $w $l 0 $y $r2
     set wellbottom [expr {$y - $w / 2.0 - 0.7}]
     set y [expr {$y - [reach $model $w] - $gap}]
     set y3 [expr {$y - 0.3}]
     set y [expr {$y - 0.6 - $gap}]
-    lassign [fw $nc] model w l
+    lassign [finger_size $nc] model w l
     set y [expr {$y - [reach $model $w]}]
     row r3 $model $w $l 0 $y $r3
     set y [expr {$y - [reach $model $w] - 0.5}]
-    lassign [fw $sink] model w l
+    lassign [finger_size $sink] model w l
     set y [expr {$y - [reach $model $w]}]
     row r4 $model $w $l 0 $y $r4
     set y [expr {$y - [reach $model $w] - $gap}]
@@ -506,12 +498,12 @@ proc ota_core {} {
     set tailtop [expr {$y + 0.4}]
     # wide gap: the tail tap would otherwise load INP more than INN
     set y [expr {$y - 0.6 - 1.2}]
-    lassign [fw $in] model w l
+    lassign [finger_size $in] model w l
     set y [expr {$y - [reach $model $w]}]
     row r5 $model $w $l 0 $y $r5
     set tailbottom [expr {$y - $w / 2.0 - 0.7}]
     set y [expr {$y - [reach $model $w] - 1.6}]
-    lassign [fw $tail] model w l
+    lassign [finger_size $tail] model w l
     set y [expr {$y - [reach $model $w]}]
     row r6 $model $w $l 0 $y $r6
     set welltop [expr {$y + $w / 2.0 + 0.7}]
@@ -547,12 +539,12 @@ proc ota_core {} {
     dummies r5 $y5
     dummies r6 $y6
 
-    # gates, each row's two port stubs at one x: boosters on the right, the rest on the left
+    # gates
     bar r1 b VBP [expr {$xvbp - 0.2}]
     bar r6 t VBP [expr {$xvbp - 0.2}]
     foreach {id top bottom} {r2 GPP GPN r3 GNP GNN} {
         set stubx($id) [expr {max([lindex [pads $id t] end], [lindex [pads $id b] end])}]
-        set h [padhalf [get $id l]]
+        set h [contact_half [get $id l]]
         bar $id t $top {} [expr {$stubx($id) + $h}]
         bar $id b $bottom {} [expr {$stubx($id) + $h}]
     }
@@ -562,7 +554,7 @@ proc ota_core {} {
         bar $id b $bottom
     }
 
-    # sources and drains; P and N verticals cross each other's tracks equally
+    # sources and drains
     tracks r1 {VDDA SP SN}
     tracks r2 {SP SN OUTP OUTN}
     tracks r3 {OUTP OUTN FP FN}
@@ -570,25 +562,25 @@ proc ota_core {} {
     tracks r5 {FN tail FP}
     tracks r6 {VDDA tail}
 
-    # metal 3 between the rows, each pair mirrored about x = 0
+    # between the rows
     foreach {net x} {SP -0.8 SN 0.8} {
         vline $x [drop r1 $net $x] [drop r2 $net $x]
-        pin $net m3 [expr {$x - 0.2}] [trackof r2 $net] [expr {$x + 0.2}] [trackof r1 $net]
+        pin $net m3 [expr {$x - 0.2}] [track_y r2 $net] [expr {$x + 0.2}] [track_y r1 $net]
     }
     foreach {net x} {OUTP -2.0 OUTN 2.0} {
         vline $x [drop r2 $net $x] [drop r3 $net $x]
-        pin $net m3 [expr {$x - 0.2}] [trackof r3 $net] [expr {$x + 0.2}] [trackof r2 $net]
+        pin $net m3 [expr {$x - 0.2}] [track_y r3 $net] [expr {$x + 0.2}] [track_y r2 $net]
     }
     foreach {net x} {FP -0.8 FN 0.8} {
         vline $x [drop r3 $net $x] [drop r5 $net $x]
         drop r4 $net $x
-        pin $net m3 [expr {$x - 0.2}] [trackof r5 $net] [expr {$x + 0.2}] [trackof r3 $net]
+        pin $net m3 [expr {$x - 0.2}] [track_y r5 $net] [expr {$x + 0.2}] [track_y r3 $net]
     }
     vline 0 [drop r5 tail 0] [drop r6 tail 0]
 
-    # VBP down the left side
-    set ya [bary r1 b VBP]
-    set yb [bary r6 t VBP]
+    # VBP
+    set ya [bar_y r1 b VBP]
+    set yb [bar_y r6 t VBP]
     up $xvbp $ya
     up $xvbp $yb
     vline $xvbp $ya $yb
@@ -618,8 +610,6 @@ proc ota_nboost {} {
 
     begin ota_nboost
 
-    # tail, then the pair with its reference side between its halves, loads, and the
-    # compensation capacitors below
     set rt [list {VDDA */t VDDA} [alternate VDDA tail VBP/b [lindex $tail 3]] {VDDA */t VDDA}]
     set units [concat [repeat [expr {[lindex $in 3] / 2}] {GNP FP/t}] \
         [repeat [expr {[lindex $ref 3] / 2}] {VSS VBNC/t}] [repeat [expr {[lindex $in 3] / 2}] {GNN FN/b}]]
@@ -630,7 +620,7 @@ proc ota_nboost {} {
     set ytop [expr {$y + 0.1}]
     set y1 [expr {$y - 0.3}]
     set y [expr {$y - 0.9}]
-    lassign [fw $tail] model w l
+    lassign [finger_size $tail] model w l
     set y [expr {$y - [reach $model $w]}]
     row rt $model $w $l 0 $y $rt
     set wellbottom [expr {$y - $w / 2.0 - 0.7}]
@@ -639,16 +629,15 @@ proc ota_nboost {} {
     set tailtop [expr {$y + 0.4}]
     # wide gap: the tail tap would otherwise load FP more than FN
     set y [expr {$y - 0.6 - 1.2}]
-    lassign [fw $in] model w l
-    if {[lindex [fw $ref] 1] != $w} {error "the pair and its reference side need one finger width"}
+    lassign [finger_size $in] model w l
+    if {[lindex [finger_size $ref] 1] != $w} {error "the pair and its reference side need one finger width"}
     set y [expr {$y - [reach $model $w]}]
     row rp $model $w $l 0 $y $rp
     set tailbottom [expr {$y - $w / 2.0 - 0.7}]
     set y [expr {$y - [reach $model $w] - 0.5}]
 
-    # loads under the pair's drains
-    set xg [stripex rp [lsearch -index 1 [get rp stripes] GNP]]
-    lassign [fw $load] model w l
+    set xg [stripe_x rp [lsearch -index 1 [get rp stripes] GNP]]
+    lassign [finger_size $load] model w l
     set gap [expr {-2 * $xg - 2 * [pitch $l]}]
     if {$gap < 0.6} {error "the loads do not fit under the pair"}
     set y [expr {$y - [reach $model $w]}]
@@ -657,7 +646,7 @@ proc ota_nboost {} {
     set y3 [expr {$y - 0.3}]
     set y [expr {$y - 0.6}]
 
-    # capacitors: contact strips outside, so the plates face each other across x = 0
+    # compensation capacitors
     lassign $cc cw cl
     # unrelated metal 3 keeps 1.34 um from a capacitor (capm.11)
     set capy [expr {$y3 - 1.6 - $cl / 2.0}]
@@ -672,28 +661,28 @@ proc ota_nboost {} {
     rect nwell [expr {[get rp x0] - 0.8}] $tailtop [expr {[get rp x1] + 0.8}] $tailbottom
 
     dummies rt $y1
-    tienet rt VDDA $y1
+    tie_net rt VDDA $y1
     dummies rp $y2
     dummies rn $y3
-    tienet rn VSS $y3
+    tie_net rn VSS $y3
 
     bar rt b VBP
     bar rp t FP
     bar rp t VBNC
-    bar rp b FN {} [expr {[stripex rp end] - 0.1}]
+    bar rp b FN {} [expr {[stripe_x rp end] - 0.1}]
     bar rn t VBN [expr {[get rn x0] + 0.3}]
 
     tracks rt {tail}
     tracks rp {tail {GNP VSS GNN}}
 
-    # tail from above, the reference drain down to the rail and the capacitors' bottom plates
+    # tail, reference drain and bottom plates
     set xt -0.8
     vline $xt [drop rt tail $xt] [drop rp tail $xt]
     vline 0 [drop rp VSS 0] $y3
     up 0 $y3
     rect m3 -0.7 [expr {[lindex $ccp 3] - 0.1}] 0.7 $y3
 
-    # outputs from the pair down through the loads to the top plates
+    # outputs to the top plates
     foreach {net x cap} [list GNP $xg $ccp GNN [expr {-$xg}] $ccn] {
         set ya [drop rp $net $x]
         up $x [get rn yc]
@@ -707,7 +696,7 @@ proc ota_nboost {} {
     stub rt b VBP [lindex [pads rt b] end] 0.6
     stub rp t FP [lindex [pads rp t FP] 0] -0.6
     stub rp t VBNC [lindex [pads rp t VBNC] end] 0.6
-    stub rp b FN [expr {[stripex rp end] - 0.4}] 0.4
+    stub rp b FN [expr {[stripe_x rp end] - 0.4}] 0.4
     stub rn t VBN [expr {[get rn x0] + 0.5}] -0.6
 
     pin VDDA m1 [expr {-$xmax}] [expr {$y1 - 0.3}] $xmax [expr {$y1 + 0.3}]
@@ -727,20 +716,19 @@ proc ota_pboost {} {
 
     begin ota_pboost
 
-    # compensation capacitors on top, then sources, cascodes, loads, the pair with its
-    # reference side in the middle, and the tail; each side's folding node on one vertical
     if {[lindex $in 3] != 1} {error "the pair is drawn as one finger a side"}
-    set ri [list {VSS */t VSS} [concat {fold1 SP/t tail} [repeat [expr {[lindex $ref 3] / 2}] VBPC/b VDDA VBPC/b tail] {SN/t fold2}] {VSS */t VSS}]
+    set pair [concat {fold1 SP/t tail} [repeat [expr {[lindex $ref 3] / 2}] VBPC/b VDDA VBPC/b tail] {SN/t fold2}]
+    set ri [list {VSS */t VSS} $pair {VSS */t VSS}]
     set rt [list [shared VSS {{tail VBN/t}} b]]
-    lassign [fw $in] model w l
-    if {[lindex [fw $ref] 1] != $w} {error "the pair and its reference side need one finger width"}
+    lassign [finger_size $in] model w l
+    if {[lindex [finger_size $ref] 1] != $w} {error "the pair and its reference side need one finger width"}
     set p [pitch $l]
     set xf [expr {-(([llength [lindex $ri 1]] - 1) / 2) * $p / 2.0}]
 
     set y 0
     set y1 [expr {$y - 0.3}]
     set y [expr {$y - 0.9}]
-    lassign [fw $src] model w l
+    lassign [finger_size $src] model w l
     set rs [list {VDDA */t VDDA} [alternate VDDA fold1 VBP/b [lindex $src 3]] [alternate VDDA fold2 VBP/b [lindex $src 3]] {VDDA */t VDDA}]
     set inner [expr {-2 * $xf - 2 * [pitch $l] * [lindex $src 3] / 2}]
     if {[lindex $src 3] != 2 || $inner < 0.6} {error "the sources do not fit over the folding nodes"}
@@ -749,25 +737,25 @@ proc ota_pboost {} {
     set y [expr {$y - [reach $model $w] - 0.3}]
     set y2 [expr {$y - 0.3}]
     set y [expr {$y - 0.9}]
-    lassign [fw $cas] model w l
+    lassign [finger_size $cas] model w l
     set rc [list {VDDA */t VDDA} {GPP VBNC/b fold1} {fold2 VBNC/b GPN} {VDDA */t VDDA}]
     set y [expr {$y - [reach $model $w]}]
     row rc $model $w $l 0 $y $rc [list 1.1 [expr {-2 * $xf}] 1.1]
     set wellbottom [expr {$y - $w / 2.0 - 0.7}]
     set y [expr {$y - [reach $model $w] - 0.5}]
-    set xg [stripex rc 2]
-    lassign [fw $load] model w l
+    set xg [stripe_x rc 2]
+    lassign [finger_size $load] model w l
     set rl [list {VSS */b VSS} {GPP VBN/t VSS} {VSS VBN/t GPN} {VSS */b VSS}]
     set y [expr {$y - [reach $model $w]}]
     row rl $model $w $l 0 $y $rl [list 1.1 [expr {-2 * $xg - 2 * [pitch $l]}] 1.1]
     set y [expr {$y - [reach $model $w] - 0.3}]
     set y3 [expr {$y - 0.3}]
     set y [expr {$y - 0.9}]
-    lassign [fw $in] model w l
+    lassign [finger_size $in] model w l
     set y [expr {$y - [reach $model $w]}]
     row ri $model $w $l 0 $y $ri 1.5
     set y [expr {$y - [reach $model $w] - 0.5}]
-    lassign [fw $tail] model w l
+    lassign [finger_size $tail] model w l
     set y [expr {$y - [reach $model $w]}]
     row rt $model $w $l 0 $y $rt
     set y [expr {$y - [reach $model $w] - 0.3}]
@@ -783,16 +771,15 @@ proc ota_pboost {} {
     rect nwell [expr {-$xmax - 0.2}] [expr {$y1 + 0.4}] [expr {$xmax + 0.2}] $wellbottom
 
     dummies rs $y1
-    tienet rs VDDA $y1
+    tie_net rs VDDA $y1
     dummies rc $y2
     dummies rl $y3
-    tienet rl VSS $y3
+    tie_net rl VSS $y3
     dummies ri $y3
     dummies rt $y4
-    tienet rt VSS $y4
+    tie_net rt VSS $y4
 
-    # capacitors above the top rail, contact strips outside; unrelated metal 3 keeps 1.34 um
-    # from a capacitor (capm.11)
+    # compensation capacitors; unrelated metal 3 keeps 1.34 um away (capm.11)
     lassign $cc cw cl
     set capy [expr {$y1 + 1.6 + $cl / 2.0}]
     set ccp [mim $cw $cl [expr {-0.9 - $cw / 2.0}] $capy h]
@@ -800,17 +787,17 @@ proc ota_pboost {} {
     up 0 $y1
     rect m3 -0.7 $y1 0.7 [expr {[lindex $ccp 1] + 0.1}]
 
-    # gates: VBN of the loads and the tail joined on the left
+    # gates
     set xvbn [expr {[get rl x0] + 0.5}]
     bar rs b VBP
-    bar rc b VBNC {} [expr {[stripex rc 5] + 0.93}]
+    bar rc b VBNC {} [expr {[stripe_x rc 5] + 0.93}]
     bar rl t VBN [expr {$xvbn - 0.2}]
     bar ri t SP [expr {$xf - 0.92}]
     bar ri t SN {} [expr {-$xf + 0.92}]
     bar ri b VBPC {} [expr {-$xf - 0.2}]
     bar rt t VBN [expr {$xvbn - 0.2}]
 
-    # folding nodes, sources to cascodes to the pair
+    # folding nodes
     foreach net {fold1 fold2} {
         set x [lift rs $net]
         lift rc $net
@@ -819,7 +806,7 @@ proc ota_pboost {} {
         vline $x [get rs yc] $yb
     }
 
-    # booster outputs, cascodes to loads and up to the top plates
+    # outputs to the top plates
     foreach net {GPP GPN} {
         set x [lift rc $net]
         lift rl $net
@@ -829,7 +816,7 @@ proc ota_pboost {} {
         pin $net m3 [expr {$x - 0.2}] [get rl yc] [expr {$x + 0.2}] $y1
     }
 
-    # reference drain up to the second rail, tail down
+    # reference drain and tail
     set yr [expr {[get ri yc] + 3.0}]
     lift ri VDDA 3.0
     up 0 $y2
@@ -838,15 +825,15 @@ proc ota_pboost {} {
     lift rt tail
     vline 0 [drop ri tail 0] [get rt yc]
 
-    set ya [bary rl t VBN]
-    set yb [bary rt t VBN]
+    set ya [bar_y rl t VBN]
+    set yb [bar_y rt t VBN]
     up $xvbn $ya
     up $xvbn $yb
     vline $xvbn $ya $yb
     pin VBN m3 [expr {$xvbn - 0.2}] $yb [expr {$xvbn + 0.2}] $ya
 
     stub rs b VBP -0.3 0.6
-    stub rc b VBNC [expr {[stripex rc 5] + 0.73}] 0.6
+    stub rc b VBNC [expr {[stripe_x rc 5] + 0.73}] 0.6
     stub ri t SP [expr {$xf - 0.72}] -0.4
     stub ri t SN [expr {-$xf + 0.72}] 0.4
     stub ri b VBPC [expr {-$xf - 0.4}] 0.6
@@ -857,10 +844,106 @@ proc ota_pboost {} {
     finish ota_pboost
 }
 
+proc ota_cmfb {} {
+    set sense    {6.2 6.2}
+    set store    {12.5 12.5}
+    set outer    {nfet_01v8_lvt 1 0.15 1}
+    set bias     {nfet_01v8     1 0.15 1}
+
+    begin ota_cmfb
+
+    # switches
+    lassign [finger_size $outer] model w l
+    if {[finger_size $bias] ne [list [lindex $bias 0] $w $l]} {error "all switches need one size"}
+    set b [lindex $bias 0]
+    set islands [list {OUTP CKB/b outer_p} {outer_p CKA/t VCM} [list CMC CKB/b/$b inner] \
+        [list inner CKA/t/$b VBN] {VCM CKA/t outer_n} {outer_n CKB/b OUTN}]
+    row sw $model $w $l 0 0 $islands 2.0
+    set ytop [reach $model $w]
+    set yrail [expr {-$ytop - 0.6}]
+    rail p [expr {[get sw x0] - 1.6}] [expr {[get sw x1] + 1.6}] $yrail
+
+    set lines {}
+    foreach {s net} {0 OUTP 1 outer_p 2 outer_p 3 VCM 4 CMC 5 inner 6 inner 7 VBN 8 VCM 9 outer_n 10 outer_n 11 OUTN} {
+        set sx [stripe_x sw $s]
+        set dy [expr {$s % 2 ? -0.3 : 0.3}]
+        set x [expr {$s % 2 ? $sx + 0.65 : $sx - 0.65}]
+        if {$net in {outer_p inner outer_n}} {
+            set other [expr {$s % 2 ? $s + 1 : $s - 1}]
+            set x [expr {($sx + [stripe_x sw $other]) / 2.0}]
+        }
+        pinout sw $s $dy $x
+        dict set lines $net$x [list $net $x]
+    }
+
+    lassign $sense sense_w sense_l
+    lassign $store store_w store_l
+    set xo [expr {([stripe_x sw 1] + [stripe_x sw 2]) / 2.0}]
+    # unrelated metal 3 keeps 1.34 um from a capacitor (capm.11)
+    set sx1 [expr {$xo - 0.2 - 1.52}]
+    set yb 2.8
+    set ys [expr {$yb + $sense_l / 2.0}]
+    set csp [mim $sense_w $sense_l [expr {$sx1 - $sense_w / 2.0}] $ys h]
+    set csn [mim $sense_w $sense_l [expr {-$sx1 + $sense_w / 2.0}] $ys]
+    set ya [expr {[lindex $csp 3] + 0.2 + 1.54}]
+    set yr [expr {$ya + $store_l / 2.0}]
+    set crp [mim $store_w $store_l [expr {-1.6 - $store_w / 2.0}] $yr h]
+    set crn [mim $store_w $store_l [expr {1.6 + $store_w / 2.0}] $yr]
+    set yv 2.2
+    dict for {key line} $lines {
+        lassign $line net x
+        switch $net {
+            OUTP - OUTN {
+                vline $x 0 [expr {$yb + 0.5}]
+                pin $net m3 [expr {$x - 0.2}] -0.3 [expr {$x + 0.2}] $yb
+            }
+            outer_p - outer_n {
+                vline $x 0 [expr {$ya + 0.5}]
+            }
+            VCM {
+                # via 3 set outward, clear of the CMC line
+                set xv [expr {$x < 0 ? $x - 0.5 : $x + 0.5}]
+                vline $x 0 $yv
+                hline m3 $yv $x $xv
+                via3 $xv $yv
+                if {$x < 0} {pin VCM m3 [expr {$x - 0.2}] -0.3 [expr {$x + 0.2}] $yv}
+            }
+            CMC {
+                vline $x 0 $ys
+                via3 $x $ys
+                pin CMC m3 [expr {$x - 0.2}] 0.3 [expr {$x + 0.2}] $ys
+            }
+            inner {
+                vline $x 0 $yr
+                via3 $x $yr
+            }
+            VBN {
+                vline $x -0.3 1.6
+                pin VBN m3 [expr {$x - 0.2}] -0.3 [expr {$x + 0.2}] 1.6
+            }
+        }
+    }
+    hline m4 $yv [expr {-[stripe_x sw 3] - 0.15}] [expr {[stripe_x sw 3] + 0.15}] 0.6
+    hline m4 $ys [expr {[lindex $csp 2] - 1.0}] [expr {[lindex $csn 0] + 1.0}] 0.6
+    hline m4 $yr [expr {[lindex $crp 2] - 1.0}] [expr {[lindex $crn 0] + 1.0}] 0.6
+
+    # clocks
+    set xe [expr {[get sw x1] + 1.4}]
+    bar sw t CKA {} [expr {$xe + 0.2}]
+    bar sw b CKB [expr {-$xe - 0.2}]
+    stub sw t CKA $xe 0.6
+    stub sw b CKB [expr {-$xe}] -0.6
+
+    pin VSS m1 [expr {[get sw x0] - 1.6}] [expr {$yrail - 0.3}] [expr {[get sw x1] + 1.6}] [expr {$yrail + 0.3}]
+
+    finish ota_cmfb
+}
+
 if {[catch {
     ota_core
     ota_nboost
     ota_pboost
+    ota_cmfb
 } message]} {
     puts stderr "ERROR $message"
     exit 1
