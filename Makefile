@@ -40,14 +40,19 @@ test: unit signoff
 
 # drawn cells of the stage core, from the kit's device generators
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/pcea_sc.mag
+layout: build/layout/pcea_sc.mag build/layout/ota_core.mag
 
 build/layout/pcea_sc.mag: layout/pcea_sc.tcl spice/pcea_sc.sp
 	mkdir -p build/layout
 	$(MAGIC) layout/pcea_sc.tcl < /dev/null > build/layout/pcea_sc.log 2>&1
 	grep '^CELL' build/layout/pcea_sc.log || (tail -20 build/layout/pcea_sc.log; exit 1)
 
-# the picture in layout/, redrawn by hand after a layout change
+build/layout/ota_core.mag: layout/ota.tcl spice/ota_core.sp spice/ota_nboost.sp spice/ota_pboost.sp spice/ota_cmfb.sp
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/ota.tcl < /dev/null > ota.log 2>&1 || (tail -3 ota.log; exit 1)
+	grep '^CELL' build/layout/ota.log
+
+# the pictures in layout/, redrawn by hand after a layout change
 layout/pcea_sc.png: build/layout/pcea_sc.mag layout/render.py
 	klayout -zz -rd gds=build/layout/pcea_sc.gds -rd png=$@ -r layout/render.py
 
