@@ -15,12 +15,18 @@ vinn inn 0 0.9
 * a second bias with its supply already up, held at zero current by .ic, so that only its
 * start-up circuit can bring it up
 vddb vddb 0 {vdd}
-vcmb vcmb 0 0.9
-vcmib vcmib 0 0.5
 xbiasb vbpb vbpcb vbnb vbncb vddb 0 bias
 .ic v(vbpb)={vdd} v(vbpcb)={vdd} v(vbnb)=0 v(vbncb)=0 v(xbiasb.src)=0
 
-* its load: two otas held in reset, as in the converter
+* its load: two otas held in reset, as in the converter, with their common modes from a
+* reference network fed through 50 ohm
+vrefpb refpb 0 1.2
+vrefnb refnb 0 0.6
+vcmbsrc cmb 0 0.9
+rrefpb refpb vrefpb 50
+rrefnb refnb vrefnb 50
+rcmb cmb vcmb 50
+xrefb vrefpb vrefnb vcmb thpb thnb vcmib vdlyb vddb 0 refnet
 xotab1 vcmib vcmib ob1p ob1n vcmb vddb vddb vbpb vbpcb vbnb vbncb vddb 0 ota
 xotab2 vcmib vcmib ob2p ob2n vcmb vddb vddb vbpb vbpcb vbnb vbncb vddb 0 ota
 rob1p ob1p vcmb 1k
