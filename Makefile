@@ -40,7 +40,7 @@ test: unit signoff
 
 # drawn cells of the stage core, from the kit's device generators
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/pcea_sc.mag build/layout/ota_core.mag
+layout: build/layout/pcea_sc.mag build/layout/ota_core.mag build/layout/stage_core.mag
 
 build/layout/pcea_sc.mag: layout/pcea_sc.tcl spice/pcea_sc.sp
 	mkdir -p build/layout
@@ -52,9 +52,13 @@ build/layout/ota_core.mag: layout/ota.tcl spice/ota_core.sp spice/ota_nboost.sp 
 	cd build/layout && $(MAGIC) ../../layout/ota.tcl < /dev/null > ota.log 2>&1 || (tail -3 ota.log; exit 1)
 	grep '^CELL' build/layout/ota.log
 
-# the pictures in layout/, redrawn by hand after a layout change
-layout/pcea_sc.png: build/layout/pcea_sc.mag layout/render.py
-	klayout -zz -rd gds=build/layout/pcea_sc.gds -rd png=$@ -r layout/render.py
+build/layout/stage_core.mag: layout/stage_core.tcl spice/stage_core.sp build/layout/pcea_sc.mag build/layout/ota_core.mag
+	cd build/layout && $(MAGIC) ../../layout/stage_core.tcl < /dev/null > stage_core.log 2>&1 || (tail -3 stage_core.log; exit 1)
+	grep '^CELL' build/layout/stage_core.log || (tail -20 build/layout/stage_core.log; exit 1)
+
+# the picture in layout/, redrawn by hand after a layout change
+layout/stage_core.png: build/layout/stage_core.mag layout/render.py
+	klayout -zz -rd gds=build/layout/stage_core.gds -rd png=$@ -rd width=1000 -r layout/render.py
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-# klayout -zz -r layout/render.py -rd gds=build/extracted/ota_core.gds -rd png=layout/ota_core.png
+# klayout -zz -r layout/render.py -rd gds=build/layout/stage_core.gds -rd png=layout/stage_core.png
 
 import os
 import pya
