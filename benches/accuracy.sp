@@ -2,10 +2,11 @@
 .include ../spice/stage.sp
 .include ../spice/adc.sp
 .include harness.sp
+.include held.sp
 
-.param period=416.6667n duty=0.5 release=3.1u ripple_amp=0 ripple_phase=0 ripple_step=0
+.param period=416.6667n duty=0.5 powered=1 release=1.1u ripple_amp=0 ripple_phase=0 ripple_step=0
 .param lsb={1.2/1024}
-.param first={10n + 8*period}
+.param first={10n + 3*period}
 .param tstop={first + 6*period + 10n}
 .param vin={(612 - 511.5)*lsb/2}
 .csparam period={period} first={first} tstop={tstop} lsb={lsb}
@@ -17,15 +18,18 @@ vinn inn 0 {0.9 - vin}
 set num_threads=1
 save v(d1h) v(d1l) v(d2h) v(d2l) v(xadc.s1p) v(xadc.s1n) v(xadc.s2p) v(xadc.s2n)
 
-* residues 5 ns before the end of each configuration a, digits as in the digit record
+* residues 5 ns before the end of each configuration a, digits as in the digit record; the
+* first run has the converter benches' step limit, the second a quarter of it
 foreach run 1 2
   set tag = a
+  let tmax = 2n
   if $run = 2
     set tag = b
     option reltol=1e-5
     option trtol=1
+    let tmax = 0.5n
   end
-  tran 0.5n $&tstop
+  tran 0.5n $&tstop 0 $&tmax
   let points = length(time)
   echo "note: run $run took $&points time points"
   let residue1 = v(xadc.s1p) - v(xadc.s1n)

@@ -2,10 +2,11 @@
 .include ../spice/stage.sp
 .include ../spice/adc.sp
 .include harness.sp
+.include held.sp
 
-.param period=416.6667n duty=0.5 release=3.1u ripple_amp=0 ripple_phase=0 ripple_step=0
+.param period=416.6667n duty=0.5 powered=1 release=1.1u ripple_amp=0 ripple_phase=0 ripple_step=0
 .param lsb={1.2/1024}
-.param first={10n + 8*period}
+.param first={10n + 3*period}
 .param conversion={6*period}
 .param tstop={first + 16*conversion + 10n}
 .csparam period={period} first={first} tstop={tstop}
@@ -53,7 +54,7 @@ vinn inn 0 pwl(0 {0.9-vin(c0)}
 .control
 set num_threads=1
 save v(soc) v(d1h) v(d1l) v(d2h) v(d2l) v(vddd)
-tran 0.5n $&tstop
+tran 0.5n $&tstop 0 2n
 echo "record level 0 9"
 echo "record level 1 76"
 echo "record level 2 143"

@@ -1,11 +1,12 @@
 * converter in its bench: supplies, reset, clock, references and output loads
-* the including deck sets period, duty, release, first, ripple_amp, ripple_phase and ripple_step
+* the including deck sets period, duty, powered, release, first, ripple_amp, ripple_phase and ripple_step
 
-* supplies ramp in 1 us, VDDA with its ripple from the first conversion on
-vddad vdda_dc 0 pwl(0 0 1u {vdd})
+* supplies up from the operating point, or ramping from 0 V in 1 us where powered is 0, and
+* VDDA with its ripple from the first conversion on
+vddad vdda_dc 0 pwl(0 {powered*vdd} 1u {vdd})
 bripple vdda vdda_dc v = {ripple_amp}*(time >= {first})*sin(2*pi*1.1meg*(time - {first})
 + + pi/180*({ripple_phase} + {ripple_step}*(time >= {ripple_switch})))
-vddd vddd 0 pwl(0 0 1u {vddd})
+vddd vddd 0 pwl(0 {powered*vddd} 1u {vddd})
 
 * The ripple phase steps where sin(x) equals sin(x + ripple_step), the last such point before the
 * ninth conversion, so that the supply stays continuous and conversions nine to sixteen start at

@@ -2,10 +2,11 @@
 .include ../spice/stage.sp
 .include ../spice/adc.sp
 .include harness.sp
+.include held.sp
 
-.param period=416.6667n duty=0.5 release=3.1u ripple_amp=0 ripple_phase=0 ripple_step=0
+.param period=416.6667n duty=0.5 powered=1 release=1.1u ripple_amp=0 ripple_phase=0 ripple_step=0
 .param lsb={1.2/1024}
-.param first={10n + 8*period}
+.param first={10n + 3*period}
 .param tstop={first + 3*6*period}
 .param vin={100.5*lsb/2}
 .csparam first={first} tstop={tstop}
@@ -16,7 +17,7 @@ vinn inn 0 {0.9 - vin}
 .control
 set num_threads=1
 save i(vddad) i(vddd) v(vdda) v(vddd)
-tran 0.5n $&tstop
+tran 0.5n $&tstop 0 2n
 let supply = -(v(vdda)*i(vddad) + v(vddd)*i(vddd))
 meas tran energy integ supply from=$&first to=$&tstop
 let power_mw = 1e3*energy/(tstop - first)

@@ -2,11 +2,12 @@
 .include ../spice/stage.sp
 .include ../spice/adc.sp
 .include harness.sp
+.include held.sp
 
 * ripple_step comes from the row, in degrees
-.param period=416.6667n duty=0.5 release=3.1u ripple_amp=15m ripple_phase=0
+.param period=416.6667n duty=0.5 powered=1 release=1.1u ripple_amp=15m ripple_phase=0
 .param lsb={1.2/1024}
-.param first={10n + 8*period}
+.param first={10n + 3*period}
 .param tstop={first + 16*6*period + 10n}
 .param vin={0.75*lsb/2}
 .csparam period={period} first={first} tstop={tstop}
@@ -17,7 +18,7 @@ vinn inn 0 {0.9 - vin}
 .control
 set num_threads=1
 save v(soc) v(d1h) v(d1l) v(d2h) v(d2l) v(vddd)
-tran 0.5n $&tstop
+tran 0.5n $&tstop 0 2n
 echo "record level 0 512"
 echo "record level 1 512"
 .endc
