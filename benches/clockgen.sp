@@ -103,6 +103,21 @@ while k < 2
   meas tran l1r when v(L1)=$&vh rise=1 td=$&tcf
   meas tran l2r when v(L2)=$&vh rise=1 td=$&tcr
 
+  * the first decisions after the release: stage 1 on the input at the end of period 0, stage 2
+  * on stage 1's first configuration a
+  meas tran tdecide1 when v(CLK)=$&vh fall=3
+  meas tran tdecide2 when v(CLK)=$&vh rise=4
+  meas tran d1r when v(L1)=$&vh rise=1 td=$&tdecide1
+  meas tran d2r when v(L2)=$&vh rise=1 td=$&tdecide2
+  meas tran s1sig1 when v(s1_sig1)=$&vh fall=1 td=$&tdecide1
+  meas tran s1sp1 when v(s1_sp1)=$&vh fall=1 td=$&tdecide1
+  meas tran s2fb1 when v(s2_fb1)=$&vh fall=1 td=$&tdecide1
+  meas tran s2ser when v(s2_ser)=$&vh fall=1 td=$&tdecide1
+  meas tran s2sig1 when v(s2_sig1)=$&vh fall=1 td=$&tdecide2
+  meas tran s2sp1 when v(s2_sp1)=$&vh fall=1 td=$&tdecide2
+  meas tran s1fb1 when v(s1_fb1)=$&vh fall=1 td=$&tdecide2
+  meas tran s1ser when v(s1_ser)=$&vh fall=1 td=$&tdecide2
+
   * d between gap centres, the edge farther from the middle of 45..80 ns
   let drise = ((p1f + p2r) - (p4f + p1r))/2
   let dfall = ((p3f + p4r) - (p2f + p3r))/2
@@ -122,9 +137,20 @@ while k < 2
   let leads[2] = p3f - e3f
   let leads[3] = p4f - e4f
   let earlyns = vecmin(leads)*1e9
-  let latchns = (l1r - tcf)*1e9
-  if (l2r - tcr)*1e9 < latchns
-    let latchns = (l2r - tcr)*1e9
+  * latch clock after the last switch that ends the sampled value: the stage's own c1 switches
+  * and the previous stage's configuration-a switches
+  let opened = vector(4)
+  let opened[0] = s1sig1
+  let opened[1] = s1sp1
+  let opened[2] = s2fb1
+  let opened[3] = s2ser
+  let latchns = (d1r - vecmax(opened))*1e9
+  let opened[0] = s2sig1
+  let opened[1] = s2sp1
+  let opened[2] = s1fb1
+  let opened[3] = s1ser
+  if (d2r - vecmax(opened))*1e9 < latchns
+    let latchns = (d2r - vecmax(opened))*1e9
   end
   echo "duty $&dk: d rising $&drise falling $&dfall, phase gap $&gapns ns"
 

@@ -115,17 +115,20 @@ xhold4r P4 hold4 VSS sky130_fd_pr__res_high_po_0p35 l=60 ; as phase 1
 xhold4c hold4 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; as phase 1
 
 * latch clocks
-xlat1r clkbuf lat1_hold VSS sky130_fd_pr__res_high_po_0p35 l=19 ; 19 kohm with 75 ff for about 2 ns
+* Each latch clock rises about 1 ns after the sampling phase of its stage falls, once the
+* sampling switches and the previous stage's feedback switches have opened, and well before the
+* next phase moves the bus.
+xlat1r P2 lat1_hold VSS sky130_fd_pr__res_high_po_0p35 l=19 ; 19 kohm with 75 ff for about 1 ns
 xlat1c lat1_hold VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; 75 ff
-xlat1na L1 clkbuf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 ff load
+xlat1na L1 P2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 ff load
 xlat1nb L1 lat1_hold VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 ff load
-xlat1pa lat1a clkbuf VDDD VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; stack of two
+xlat1pa lat1a P2 VDDD VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; stack of two
 xlat1pb L1 lat1_hold lat1a VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; stack of two
-xlat2r clkb lat2_hold VSS sky130_fd_pr__res_high_po_0p35 l=19 ; as latch 1
-xlat2c lat2_hold VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; as latch 1
-xlat2na L2 clkb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as latch 1
-xlat2nb L2 lat2_hold VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as latch 1
-xlat2pa lat2a clkb VDDD VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as latch 1
-xlat2pb L2 lat2_hold lat2a VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as latch 1
+xlat2r P4 lat2_hold VSS sky130_fd_pr__res_high_po_0p35 l=19 ; 19 kohm with 75 ff for about 1 ns
+xlat2c lat2_hold VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; 75 ff
+xlat2na L2 P4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 ff load
+xlat2nb L2 lat2_hold VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 ff load
+xlat2pa lat2a P4 VDDD VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; stack of two
+xlat2pb L2 lat2_hold lat2a VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; stack of two
 
 .ends clockgen
