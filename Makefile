@@ -3,7 +3,7 @@ KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 CONFIG := signoff/adc.toml
 CORNER ?= tt
 
-.PHONY: all conv sim accuracy test unit signoff records layout clean
+.PHONY: all conv sim accuracy test unit signoff records layout extracted clean
 
 all: conv
 
@@ -55,6 +55,16 @@ build/layout/ota_core.mag: layout/ota.tcl spice/ota_core.sp spice/ota_nboost.sp 
 build/layout/stage_core.mag: layout/stage_core.tcl spice/stage_core.sp build/layout/pcea_sc.mag build/layout/ota_core.mag
 	cd build/layout && $(MAGIC) ../../layout/stage_core.tcl < /dev/null > stage_core.log 2>&1 || (tail -3 stage_core.log; exit 1)
 	grep '^CELL' build/layout/stage_core.log || (tail -20 build/layout/stage_core.log; exit 1)
+
+# extracted netlists of the cells in signoff/core.toml, and the same with their fingers merged
+CORE_CELLS := $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' signoff/core.toml | tr -d '",')
+extracted: layout
+	test -n "$(CORE_CELLS)" || (echo "no cells list in signoff/core.toml" >&2; exit 1)
+	signoff extract signoff/core.toml
+	mkdir -p build/merged
+	for cell in $(CORE_CELLS); do \
+	  tclsh tools/merge_fingers.tcl build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 # the picture in layout/, redrawn by hand after a layout change
 layout/stage_core.png: build/layout/stage_core.mag layout/render.py

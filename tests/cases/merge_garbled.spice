@@ -1,0 +1,5 @@
+* the second finger is cut off after as=
+.subckt garbled D G S B
+X0 D G S B sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
+X1 D G S B sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=
+.ends garbled
