@@ -14,16 +14,16 @@ spice/adc_seq.sp: rtl/adc_seq.sv synth/adc_seq.tcl synth/write_spice.tcl
 
 # signoff sim also reports the model row, which has no figure until the model exists
 CONV_LOG := build/signoff/adc.sim.conv/spec/conv/$(CORNER)/command.log
-conv: spice/adc_seq.sp
+conv: spice/adc_seq.sp extracted
 	-signoff sim $(CONFIG) conv --corner $(CORNER)
 	grep -E '^(level code|max_err_lsb|offset_lsb|gain_err_pct)' $(CONV_LOG)
 
 # one bench at one corner: make sim BENCH=ota CORNER=ss_cold
-sim: spice/adc_seq.sp
+sim: spice/adc_seq.sp extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# one conversion at the configured reltol and at a tenth of it
-accuracy: spice/adc_seq.sp
+# one conversion at the configured options and at reltol 1e-5
+accuracy: spice/adc_seq.sp extracted
 	-signoff sim $(CONFIG) accuracy --corner tt
 	grep -E '^(note|residue_change_lsb|digits_changed)' build/signoff/adc.sim.accuracy/spec/accuracy/tt/run.log
 
@@ -33,8 +33,9 @@ records:
 unit:
 	tclsh tests/all.tcl
 
-signoff: spice/adc_seq.sp
+signoff: spice/adc_seq.sp extracted
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
 test: unit signoff
 

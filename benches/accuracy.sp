@@ -1,4 +1,4 @@
-* lichen-cyclic: one conversion at the configured tolerances and at reltol 1e-5, trtol 1 without bypass, compared
+* lichen-cyclic: one conversion at the configured tolerances and at reltol 1e-5 and trtol 1, compared
 .include ../spice/stage.sp
 .include ../spice/adc.sp
 .include harness.sp
@@ -27,7 +27,6 @@ foreach run 1 2
     set tag = b
     option reltol=1e-5
     option trtol=1
-    option bypass=0
     let tmax = 0.5n
   end
   tran 0.5n $&tstop 0 $&tmax

@@ -422,13 +422,13 @@ proc finish {name} {
 
 proc ota_core {} {
     # model, total width, length, fingers
-    set in   {pfet_01v8_lvt 80  0.5 8}
-    set tail {pfet_01v8     160 0.5 32}
-    set sink {nfet_01v8     20  0.5 8}
-    set cm   {nfet_01v8     15  0.5 6}
-    set nc   {nfet_01v8     40  0.5 4}
-    set pc   {pfet_01v8     60  0.5 6}
-    set ps   {pfet_01v8     80  0.5 16}
+    set in   {pfet_01v8_lvt 120 0.35 12}
+    set tail {pfet_01v8     240 0.5 48}
+    set sink {nfet_01v8     30  0.5 12}
+    set cm   {nfet_01v8     25  0.5 10}
+    set nc   {nfet_01v8     60  0.5 6}
+    set pc   {pfet_01v8     100 0.5 10}
+    set ps   {pfet_01v8     120 0.5 24}
 
     begin ota_core
 

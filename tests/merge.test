@@ -32,13 +32,13 @@ proc parameter {line name} {
 
 # known answers
 
-test same-orientation {two fingers in the same orientation become one device of twice the width} -body {
+test same-orientation {two fingers in the same orientation become one finger of m = 2} -body {
     devices [merged same]
-} -result {{X0 D G S B sky130_fd_pr__pfet_01v8 ad=1.45 pd=10.58 as=2.9 ps=21.16 w=10 l=0.5 nf=2}}
+} -result {{X0 D G S B sky130_fd_pr__pfet_01v8 ad=0.725 pd=5.29 as=1.45 ps=10.58 w=5 l=0.5 m=2 mult=2}}
 
 test flipped-areas {a flipped finger's drain figures go to the source of the merged device} -body {
     devices [merged flipped]
-} -result {{X0 OUT G MID VSS sky130_fd_pr__nfet_01v8 ad=11 pd=33 as=22 ps=44 w=20 l=0.15 nf=2}}
+} -result {{X0 OUT G MID VSS sky130_fd_pr__nfet_01v8 ad=5.5 pd=16.5 as=11 ps=22 w=10 l=0.15 m=2 mult=2}}
 
 test apart {fingers of another l, gate or model stay as they were} -body {
     set input [lsearch -all -inline -regexp [split [slurp [case apart]] \n] {^X}]
@@ -57,27 +57,27 @@ test wiring-kept {capacitor lines and the subcircuit lines pass unchanged} -body
 
 test scale-suffixes {fingers in u, n and p merge and keep the first finger's notation} -body {
     lindex [devices [merged units]] 0
-} -result {X0 D G S B sky130_fd_pr__nfet_01v8 ad=4.35p pd=30.87u as=2.9p ps=20.58u w=10u l=0.5u nf=2}
+} -result {X0 D G S B sky130_fd_pr__nfet_01v8 ad=2.175p pd=15.435u as=1.45p ps=10.29u w=5u l=0.5u m=2 mult=2}
 
 test spice-units {fingers in plain SPICE units merge in the same notation} -body {
     lindex [devices [merged units]] 1
-} -result {X2 D B S B sky130_fd_pr__pfet_01v8 ad=1.74e-12 pd=1.374e-05 as=1.74e-12 ps=1.374e-05 w=6e-06 l=1.5e-07 nf=3}
+} -result {X2 D B S B sky130_fd_pr__pfet_01v8 ad=5.8e-13 pd=4.58e-06 as=5.8e-13 ps=4.58e-06 w=2e-06 l=1.5e-07 m=3 mult=3}
 
 test small-count {the five-transistor amplifier keeps five MOSFETs and one MIM} -body {
     set counts [dict get [merged small] counts]
     lmap name {devices_in devices_out mosfets_in mosfets_out} {dict get $counts $name}
 } -result {16 6 14 5}
 
-test small-widths {each merged device holds the width and fingers of its group} -body {
+test small-widths {each merged device keeps its finger width and counts its fingers} -body {
     lmap line [devices [merged small]] {
         if {[string match *cap_mim* $line]} continue
-        list [lindex $line 0] [parameter $line w] [parameter $line nf]
+        list [lindex $line 0] [parameter $line w] [parameter $line m] [parameter $line mult]
     }
-} -result {{X0 20 4} {X4 10 2} {X6 10 2} {X8 5 2} {X10 5 2}}
+} -result {{X0 5 4 4} {X4 5 2 2} {X6 5 2 2} {X8 2.5 2 2} {X10 2.5 2 2}}
 
-test small-tail {the tail of alternating fingers keeps 2.9 um2 on TAIL and 4.35 um2 on VDDA} -body {
+test small-tail {the tail of alternating fingers keeps 2.9 um2 on TAIL and 4.35 um2 on VDDA over its four fingers} -body {
     lindex [devices [merged small]] 0
-} -result {X0 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 ad=2.9 pd=21.16 as=4.35 ps=31.74 w=20 l=0.5 nf=4}
+} -result {X0 TAIL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 ad=0.725 pd=5.29 as=1.0875 ps=7.935 w=5 l=0.5 m=4 mult=4}
 
 test continuation-kept {a capacitor written over two lines is kept over two lines} -body {
     set lines [dict get [merged small] lines]
@@ -88,7 +88,16 @@ test value-suffixes {scale suffixes read as SPICE reads them} -body {
     lmap text {5u 500n 1.45p 2MEG 3m 0.5 1e-6 .25U} {format %.6g [lindex [merge::value $text test] 0]}
 } -result {5e-06 5e-07 1.45e-12 2e+06 0.003 0.5 1e-06 2.5e-07}
 
+test widths-apart {fingers of different widths stay apart, so every finger keeps its own width} -body {
+    set text ".subckt widths D G S B\nX0 D G S B sky130_fd_pr__nfet_01v8 w=2 l=0.15\nX1 D G S B sky130_fd_pr__nfet_01v8 w=1 l=0.15\nX2 S G D B sky130_fd_pr__nfet_01v8 w=2 l=0.15\n.ends widths\n"
+    devices [merge::merge $text]
+} -result {{X0 D G S B sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2 mult=2} {X1 D G S B sky130_fd_pr__nfet_01v8 w=1 l=0.15}}
+
 # garbled input fails
+
+test multiplied-finger {a finger that already carries m cannot be merged} -body {
+    merge::merge ".subckt twice D G S B\nX0 D G S B sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2\nX1 D G S B sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2\n.ends twice\n"
+} -returnCodes error -result {X0: already has m}
 
 test garbled-device {a device line cut short fails with its line} -body {
     merged garbled

@@ -1,10 +1,13 @@
 # usage: tclsh tools/merge_fingers.tcl IN.spice OUT.spice
 # Rewrites one extracted subcircuit with every group of parallel MOSFET fingers as one device,
 # and without the dummies that have all their terminals on one net.
+# A group becomes one finger with m and mult set to the number of fingers: m multiplies the
+# device, and mult scales the kit's mismatch term to the whole area, so the group keeps the
+# finger's width in the kit's width-dependent corner shifts and draws one mismatch value.
 
 namespace eval merge {
     variable scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-    variable summed {w ad as pd ps nf}
+    variable summed {ad as pd ps}
     variable mosfet_models {[np]fet|[np]mos}
     variable capacitor_models {cap_mim}
 }
@@ -169,22 +172,24 @@ proc merge::group_key {device} {
 proc merge::merged_line {devices} {
     variable summed
     set first [lindex $devices 0]
+    foreach name {m mult} {
+        if {[dict exists $first parameters $name]} {
+            fail "[dict get $first name]: already has $name"
+        }
+    }
     set reference [string tolower [lindex [dict get $first nets] 0]]
     set totals [dict create]
     foreach device $devices {
         set flipped [expr {[string tolower [lindex [dict get $device nets] 0]] ne $reference}]
         foreach name $summed {
+            if {![dict exists $device values $name]} {
+                continue
+            }
             set target $name
             if {$flipped} {
                 set target [string map {ad as as ad pd ps ps pd} $name]
             }
-            if {[dict exists $device values $name]} {
-                set amount [lindex [dict get $device values $name] 0]
-            } elseif {$name eq "nf"} {
-                set amount 1
-            } else {
-                continue
-            }
+            set amount [lindex [dict get $device values $name] 0]
             if {[dict exists $totals $target]} {
                 set amount [expr {[dict get $totals $target] + $amount}]
             }
@@ -193,23 +198,22 @@ proc merge::merged_line {devices} {
     }
 
     foreach key [dict keys $totals] {
-        if {![dict exists $first parameters $key] && $key ne "nf"} {
+        if {![dict exists $first parameters $key]} {
             fail "[dict get $first name]: $key is given on one side of the fingers only"
         }
     }
 
+    set count [llength $devices]
     set words [list [dict get $first name] {*}[dict get $first nets] [dict get $first model]]
     dict for {key parameter} [dict get $first parameters] {
         lassign $parameter name setting
         if {$key in $summed} {
             set suffix [lindex [dict get $first values $key] 1]
-            set setting [format_value [dict get $totals $key] $suffix]
+            set setting [format_value [expr {[dict get $totals $key] / $count}] $suffix]
         }
         lappend words $name=$setting
     }
-    if {![dict exists $first parameters nf]} {
-        lappend words nf=[dict get $totals nf]
-    }
+    lappend words m=$count mult=$count
     join $words " "
 }
 
