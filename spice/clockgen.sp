@@ -37,8 +37,8 @@ xrampf VDLY ramp_fall VSS sky130_fd_pr__res_high_po_0p35 l=233 ; matches the ris
 xrampfc ramp_fall VSS sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 ; matches the rising edge
 xrampfn ramp_fall clkbuf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 xtailf tail_fall bias VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirrors the bias
-xinf mirror_fall ramp_fall tail_fall VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as the rising edge
-xreff stage_fall trip tail_fall VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as the rising edge
+xinf mirror_fall ramp_fall tail_fall VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pmos pair for a 0.45 v input
+xreff stage_fall trip tail_fall VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as the pair
 xloadf1 mirror_fall mirror_fall VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long mirror
 xloadf2 stage_fall mirror_fall VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long mirror
 xgainf wait_fall stage_fall VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; second stage
@@ -67,52 +67,52 @@ xhold1r P1 hold1 VSS sky130_fd_pr__res_high_po_0p35 l=60 ; 60 kohm, 3 ns at the 
 xhold1c hold1 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; 75 ff
 
 * phase 2
-xnor2na P2E clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as phase 1
-xnor2nb P2E wait_rise VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as phase 1
-xnor2nc P2E hold1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as phase 1
-xnor2pa nor2a clkb VDDD VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as phase 1
-xnor2pb nor2b wait_rise nor2a VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as phase 1
-xnor2pc P2E hold1 nor2b VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as phase 1
-xlate2p pull2 P2E VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as phase 1
-xlate2r pull2 late2 VSS sky130_fd_pr__res_high_po_0p35 l=57 ; as phase 1
-xlate2n late2 P2E VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as phase 1
-xlate2c late2 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; as phase 1
-xmain2n P2 late2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as phase 1
-xmain2p P2 late2 VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as phase 1
-xhold2r P2 hold2 VSS sky130_fd_pr__res_high_po_0p35 l=60 ; as phase 1
-xhold2c hold2 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; as phase 1
+xnor2na P2E clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; fast fall, 30 ff
+xnor2nb P2E wait_rise VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; fast fall, 30 ff
+xnor2nc P2E hold1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; fast fall, 30 ff
+xnor2pa nor2a clkb VDDD VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; stack of three
+xnor2pb nor2b wait_rise nor2a VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; stack of three
+xnor2pc P2E hold1 nor2b VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; stack of three
+xlate2p pull2 P2E VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; resistor sets the rise
+xlate2r pull2 late2 VSS sky130_fd_pr__res_high_po_0p35 l=57 ; 57 kohm for 1.5 ns
+xlate2n late2 P2E VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast fall keeps the main rise with the early one
+xlate2c late2 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 20 ff
+xmain2n P2 late2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 40 ff load
+xmain2p P2 late2 VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the nmos
+xhold2r P2 hold2 VSS sky130_fd_pr__res_high_po_0p35 l=60 ; 60 kohm, 3 ns at the switch gates at ff_hot
+xhold2c hold2 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; 75 ff
 
 * phase 3
-xnor3na P3E clkbuf VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as phase 1
-xnor3nb P3E done_fall VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as phase 1
-xnor3nc P3E hold2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as phase 1
-xnor3pa nor3a clkbuf VDDD VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as phase 1
-xnor3pb nor3b done_fall nor3a VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as phase 1
-xnor3pc P3E hold2 nor3b VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as phase 1
-xlate3p pull3 P3E VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as phase 1
-xlate3r pull3 late3 VSS sky130_fd_pr__res_high_po_0p35 l=57 ; as phase 1
-xlate3n late3 P3E VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as phase 1
-xlate3c late3 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; as phase 1
-xmain3n P3 late3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as phase 1
-xmain3p P3 late3 VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as phase 1
-xhold3r P3 hold3 VSS sky130_fd_pr__res_high_po_0p35 l=60 ; as phase 1
-xhold3c hold3 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; as phase 1
+xnor3na P3E clkbuf VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; fast fall, 30 ff
+xnor3nb P3E done_fall VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; fast fall, 30 ff
+xnor3nc P3E hold2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; fast fall, 30 ff
+xnor3pa nor3a clkbuf VDDD VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; stack of three
+xnor3pb nor3b done_fall nor3a VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; stack of three
+xnor3pc P3E hold2 nor3b VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; stack of three
+xlate3p pull3 P3E VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; resistor sets the rise
+xlate3r pull3 late3 VSS sky130_fd_pr__res_high_po_0p35 l=57 ; 57 kohm for 1.5 ns
+xlate3n late3 P3E VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast fall keeps the main rise with the early one
+xlate3c late3 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 20 ff
+xmain3n P3 late3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 40 ff load
+xmain3p P3 late3 VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the nmos
+xhold3r P3 hold3 VSS sky130_fd_pr__res_high_po_0p35 l=60 ; 60 kohm, 3 ns at the switch gates at ff_hot
+xhold3c hold3 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; 75 ff
 
 * phase 4
-xnor4na P4E clkbuf VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as phase 1
-xnor4nb P4E wait_fall VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as phase 1
-xnor4nc P4E hold3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as phase 1
-xnor4pa nor4a clkbuf VDDD VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as phase 1
-xnor4pb nor4b wait_fall nor4a VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as phase 1
-xnor4pc P4E hold3 nor4b VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as phase 1
-xlate4p pull4 P4E VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as phase 1
-xlate4r pull4 late4 VSS sky130_fd_pr__res_high_po_0p35 l=57 ; as phase 1
-xlate4n late4 P4E VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as phase 1
-xlate4c late4 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; as phase 1
-xmain4n P4 late4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as phase 1
-xmain4p P4 late4 VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as phase 1
-xhold4r P4 hold4 VSS sky130_fd_pr__res_high_po_0p35 l=60 ; as phase 1
-xhold4c hold4 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; as phase 1
+xnor4na P4E clkbuf VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; fast fall, 30 ff
+xnor4nb P4E wait_fall VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; fast fall, 30 ff
+xnor4nc P4E hold3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; fast fall, 30 ff
+xnor4pa nor4a clkbuf VDDD VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; stack of three
+xnor4pb nor4b wait_fall nor4a VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; stack of three
+xnor4pc P4E hold3 nor4b VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; stack of three
+xlate4p pull4 P4E VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; resistor sets the rise
+xlate4r pull4 late4 VSS sky130_fd_pr__res_high_po_0p35 l=57 ; 57 kohm for 1.5 ns
+xlate4n late4 P4E VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast fall keeps the main rise with the early one
+xlate4c late4 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 20 ff
+xmain4n P4 late4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 40 ff load
+xmain4p P4 late4 VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the nmos
+xhold4r P4 hold4 VSS sky130_fd_pr__res_high_po_0p35 l=60 ; 60 kohm, 3 ns at the switch gates at ff_hot
+xhold4c hold4 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; 75 ff
 
 * latch clocks
 * Each latch clock rises about 1 ns after the sampling phase of its stage falls, once the
