@@ -3,7 +3,7 @@ KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 CONFIG := signoff/adc.toml
 CORNER ?= tt
 
-.PHONY: all conv sim accuracy test unit signoff records layout clean
+.PHONY: all conv sim accuracy test unit signoff crossings records layout clean
 
 all: conv
 
@@ -37,6 +37,12 @@ signoff: spice/adc_seq.sp
 	signoff run $(CONFIG)
 
 test: unit signoff
+
+# the supply, temperature and passive crossings, outside CI, three runs at once
+crossings: spice/adc_seq.sp
+	signoff run -j 3 crossings/crossings.toml; status=$$?; \
+	echo "results in build/signoff/crossings: report.json, spec/table.md, spec/values.csv"; \
+	exit $$status
 
 # drawn cells of the stage core, from the kit's device generators
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -211,3 +211,210 @@ Power
 
 ``signoff sim signoff/adc.toml power --corner tt`` gives 0.68 mW from VDDA and VDDD over three
 conversions at 400 kS/s, with the references excluded.
+
+Crossings
+---------
+
+The sign-off corners pair slow devices with high passives and fast devices with low passives.
+The OTA's loop time constant follows R·C as the clock generator's delay d does, but slewing goes
+as µ·R relative to d, so a slow corner with low passives or a cold one with high passives can be
+the worst case instead. Four more corners cross the specification's ranges of supply, temperature
+and passives. They are defined in ``crossings/crossings.toml``, which CI does not run, and each
+sets ``vddd`` to its supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ss_hot_lowv
+     - ss
+     - 1.71 V
+     - 85 C
+     - typical
+   * - ff_hot_lowv
+     - ff
+     - 1.71 V
+     - 85 C
+     - typical
+   * - ss_hot_lowv_rclow
+     - ss
+     - 1.71 V
+     - 85 C
+     - low
+   * - ff_cold_highv_rchigh
+     - ff
+     - 1.89 V
+     - -40 C
+     - high
+
+``make crossings`` runs ``signoff run -j 3 crossings/crossings.toml``. It runs the ota, boost,
+startup, clockgen and stage benches once at each corner, without mismatch, against the rows of
+``signoff/adc.limits.toml`` and ``signoff/adc.toml`` that these benches give, at their sign-off
+limits. The residue gain row is judged at nominal here and not across the mismatch run. Results
+are left in ``build/signoff/crossings``.
+
+The figures below are from one ``make crossings`` on the schematic. It ended SIGNOFF FAIL,
+because the stage bench gave no figure at any corner. Every other row was met at all four. The
+run took 15.3 minutes and 39 CPU-minutes with three simulations at once, on a machine shared
+with other jobs.
+
+Amplifier
+~~~~~~~~~
+
+The ota bench, as in the amplifier section above. The time constant is the one that the
+differential loop crossing predicts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DC gain
+     - Unity-gain frequency
+     - Phase margin
+     - CM phase margin
+     - Time constant
+   * - ss_hot_lowv
+     - 88.6 dB
+     - 85.4 MHz
+     - 90.0 deg
+     - 92.9 deg
+     - 4.54 ns
+   * - ff_hot_lowv
+     - 88.6 dB
+     - 71.7 MHz
+     - 88.2 deg
+     - 90.5 deg
+     - 5.24 ns
+   * - ss_hot_lowv_rclow
+     - 87.1 dB
+     - 107.0 MHz
+     - 89.5 deg
+     - 92.6 deg
+     - 3.76 ns
+   * - ff_cold_highv_rchigh
+     - 96.9 dB
+     - 62.9 MHz
+     - 87.6 deg
+     - 88.7 deg
+     - 5.63 ns
+
+The time constant tracks d (clock phases below). d is 12.3 time constants at ff_hot_lowv and
+ss_hot_lowv_rclow and 13.4 at ff_cold_highv_rchigh. The lowest gain, 87.1 dB at
+ss_hot_lowv_rclow, is 0.5 dB under that at ff_hot.
+
+Booster loops
+~~~~~~~~~~~~~
+
+The boost bench gives the phase margin of each gain-boost loop, the NMOS and PMOS boosters each
+in differential and common mode. The row takes the worst of the four.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - NMOS differential
+     - NMOS common mode
+     - PMOS differential
+     - PMOS common mode
+   * - ss_hot_lowv
+     - 82.9 deg
+     - 88.8 deg
+     - 74.1 deg
+     - 83.9 deg
+   * - ff_hot_lowv
+     - 82.5 deg
+     - 90.1 deg
+     - 77.3 deg
+     - 84.6 deg
+   * - ss_hot_lowv_rclow
+     - 81.9 deg
+     - 88.3 deg
+     - 71.9 deg
+     - 83.0 deg
+   * - ff_cold_highv_rchigh
+     - 81.2 deg
+     - 90.5 deg
+     - 79.5 deg
+     - 84.9 deg
+
+The PMOS booster's differential loop is the worst at every crossing. At ss_hot_lowv_rclow it
+crosses at 77.9 MHz, against 36.7 MHz at ff_cold_highv_rchigh.
+
+Start-up
+~~~~~~~~
+
+The startup bench, with the supplies ramped from 0 V in 1 us and the clock running.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bias settled
+     - Output common modes settled
+   * - ss_hot_lowv
+     - 2.07 us
+     - 1.88 us
+   * - ff_hot_lowv
+     - 2.06 us
+     - 1.88 us
+   * - ss_hot_lowv_rclow
+     - 2.05 us
+     - 2.30 us
+   * - ff_cold_highv_rchigh
+     - 1.68 us
+     - 1.88 us
+
+Every crossing settles within the 3 us after which the converter benches start.
+
+Clock phases
+~~~~~~~~~~~~
+
+The clockgen bench, loaded as in the clock phases section above. The gap is the smaller of the
+phase gap and the gap between switches that must not close together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - d at 45%
+     - d at 55%
+     - Smallest gap at 45%
+     - Smallest gap at 55%
+   * - ss_hot_lowv
+     - 60.6 ns
+     - 60.6 ns
+     - 3.09 ns
+     - 3.09 ns
+   * - ff_hot_lowv
+     - 64.3 ns
+     - 64.2 ns
+     - 3.11 ns
+     - 3.11 ns
+   * - ss_hot_lowv_rclow
+     - 46.2 ns
+     - 46.2 ns
+     - 2.23 ns
+     - 2.23 ns
+   * - ff_cold_highv_rchigh
+     - 75.5 ns
+     - 75.5 ns
+     - 2.56 ns
+     - 2.56 ns
+
+d spans 46.2 to 75.5 ns over the crossings, against 47.8 to 74.4 ns at the sign-off corners.
+ss_hot_lowv_rclow leaves 1.2 ns above the 45 ns floor and 0.23 ns above the 2 ns gap, and
+ff_cold_highv_rchigh 4.5 ns below the 80 ns ceiling.
+
+Stage
+~~~~~
+
+The stage bench gave no figure at any crossing, so residue_gain is not measured here. The bench
+reads the capacitor voltages at ``xadc.xs1.xsc`` and ``xadc.xs2.xsc``, but since the capacitors
+moved into stage_core these nodes are ``xadc.xs1.xcore.xsc`` and ``xadc.xs2.xcore.xsc``. ngspice
+stops at the first expression that uses them, which voids the run. The bench needs ``xcore.``
+inserted in those 16 node paths, in its ``save`` list and in the four ``let`` lines, before the
+crossings can judge the residue.
