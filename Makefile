@@ -3,7 +3,7 @@ KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 CONFIG := signoff/adc.toml
 CORNER ?= tt
 
-.PHONY: all conv sim accuracy test unit signoff records layout extracted clean
+.PHONY: all conv sim accuracy test unit signoff crossings records layout extracted clean
 
 all: conv
 
@@ -38,6 +38,12 @@ signoff: spice/adc_seq.sp extracted
 	signoff run signoff/core.toml
 
 test: unit signoff
+
+# the supply, temperature and passive crossings, outside CI, three runs at once
+crossings: spice/adc_seq.sp extracted
+	signoff run -j 3 crossings/crossings.toml; status=$$?; \
+	echo "results in build/signoff/crossings: report.json, spec/table.md, spec/values.csv"; \
+	exit $$status
 
 # drawn cells of the stage core, from the kit's device generators
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
