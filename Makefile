@@ -24,8 +24,8 @@ sim: spice/adc_seq.sp extracted
 
 # one conversion at the configured options and at reltol 1e-5
 accuracy: spice/adc_seq.sp extracted
-	-signoff sim $(CONFIG) accuracy --corner tt
-	grep -E '^(note|residue_change_lsb|digits_changed)' build/signoff/adc.sim.accuracy/spec/accuracy/tt/run.log
+	-signoff sim checks/accuracy.toml accuracy --corner tt
+	grep -E '^(note|residue_change_lsb|digits_changed)' build/signoff/accuracy.sim.accuracy/spec/accuracy/tt/run.log
 
 records:
 	tclsh tests/cases/make_records.tcl
