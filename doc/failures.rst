@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first transistor cut was built, with its cause and its fix.
-Entries that are still open say so, and the rows they affect stand in ``signoff/pending``.
+Each entry is a failure met while the converter was built, with its cause and its fix. Entries
+that are still open say so, and the rows they affect stand in ``signoff/pending``.
 
 Sequencer
 ---------
@@ -13,6 +13,12 @@ Gate netlist skipped from period 2 to period 7
    as positive-edge cells behind a clock inverter each, while the others took the clock directly,
    so the two groups sampled the next state at different instants. The state is now encoded so
    that every flip-flop resets to zero, and all of them are one cell kind on one clock net.
+
+Johnson counter locked in its unused states
+   The three-bit Johnson counter that made the sequencer six cells smaller had a second loop of
+   the unused states 010 and 101, which assert LAST and SOC in turn, and a runt reset could leave
+   it there for good. Its first bit is now also cleared from 010, which returns both states to
+   the cycle within two periods (tests/seq.test).
 
 Converter
 ---------
@@ -31,20 +37,67 @@ The sequencer skipped a period at reltol 1e-3
    1e-5 to 0.001 LSB, so every simulation runs at reltol 1e-4 (``[spice] options`` in
    ``signoff/adc.toml``).
 
-Converter benches ran out of time in CI
-   The first whole sign-off in a clean clone stopped conv and ripple at their 30-minute limit: the
-   stock ngspice of CI runs the converter several times slower than the build used while
-   designing. The simulations now use the KLU solver, which took 30% off a converter run, the
-   stage bench converts one level instead of two, and the converter benches may run 90 minutes.
+The sequencer's counter raced through at loose tolerances
+   P4 falls in 0.51 to 0.71 ns (20 to 80%) at the sequencer's clock pins at the three corners,
+   well inside the 1.5 ns that the kit characterises for its flip-flops, so the clock was not
+   the cause and needed no buffer. A kit clock buffer ahead of the sequencer was tried at reltol
+   5e-4 and changed nine decisions. The cause is numerical: the kit's flip-flop netlists carry no
+   junction areas, so their internal nodes have almost no capacitance, and at a loose tolerance
+   one time step can carry a new Q through a neighbouring flip-flop's master latch. The Johnson
+   counter that replaced the binary one counted correctly at reltol 1e-3 but skipped a state at
+   5e-4 and 2e-4 with a 2 ns step limit, and at 1e-3 the residues themselves drifted by 64 LSB.
+   Every simulation stays at reltol 1e-4.
 
-Configuration b is not a small step (open)
+The step cap held every converter run to 0.5 ns
+   ``tran 0.5n`` without a step limit never steps over 0.5 ns, and 60% of the time points of a
+   two-conversion run sat at that cap. The converter benches give TMAX explicitly (4 ns), which
+   the accuracy check passes; 10 ns changed nine decisions.
+
+Bypass settled the bias in a wrong state
+   ``option bypass=1`` took 14% off a converter run and passed the accuracy check, but the OTA
+   bench's operating point then found the self-biased reference at 0.62 V on VBP and 199 mA from
+   VDDA. Bypass is not used.
+
+Configuration b is not a small step
    The plan expected configuration b to settle only the small step left by the capacitor swap.
    When the swap connects C2's plate, which sat at the DAC voltage, to the OTA output, and the next
    stage's C2 connects with the plate voltage it kept from its own last amplification, the output
-   steps by up to 0.8 V differential and has d - 3 ns to settle. The stage bench reads a gain error
-   of 0.082% at tt without mismatch, above the 0.05% budget. No fix is in yet: a longer d runs
-   into the 80 ns limit at ss_cold, so a faster OTA or a next-stage C2 that tracks from the first
-   sampling phase is needed. Row ``residue_gain`` is pending.
+   steps by up to 0.8 V differential and has d - 3 ns to settle. The stage bench read a gain error
+   of 0.082% at tt without mismatch. Stage 2's output, saved in the stage bench, settled with a
+   time constant of 8.5 to 8.9 ns in both configurations, where stage 1 took 6.4 ns, because
+   stage 2 also drives the input multiplexer and stage 1's bus. The fix has two parts. The next
+   stage's C2 now follows the bus through both sampling phases, so it meets configuration b
+   already holding configuration a's result, which cut the error 5 ns into configuration b from
+   270 to 130 mV. The OTA runs at three times its first current with a 0.35 um input pair, which
+   brings the time constant of configuration b to 3.7 ns in the extracted stage at tt.
+
+The AC bench promised a faster loop than the converter had
+   The OTA bench closed its loop through ideal capacitors and put the next stage's C1 straight on
+   the outputs, and predicted a time constant of 5.5 ns where the converter settled with 8.5 ns.
+   The bench now closes the loop through the stage's own pcea_sc in configuration b, with its
+   series and feedback switches, and loads the outputs through the input multiplexer with stage
+   1's bus, comparators and C2. Its 1/(2 pi fc) then predicts the stage bench's transient time
+   constant within 5%.
+
+The extraction slowed the loop by 40%
+   With the drawn core the time constant of configuration b rose from 4.5 to 6.3 ns, from the
+   summing-plate tracks (28 fF each to VSS) and the wider outputs. The OTA current went up by half
+   again and its input pair to 0.35 um, for 3.7 ns.
+
+Coupled summing plates undid the bottom-plate sampling (open)
+   In the drawn pcea_sc the summing-plate tracks of C1 and C2 run side by side and couple by
+   16.6 fF a side. After C1's charge is fixed, its signal switch's charge moves C1's floating
+   summing plate, and C2's summing plate, still at VCMI, takes a signal-dependent share of it
+   through that coupling. Stage 2 then read a gain error of +0.26% and stage 1 a fit residual of
+   0.53 mV. With only this coupling added to an otherwise clean extraction the error is +0.38%,
+   +0.043% at 2 fF and +0.0025% at 0.5 fF, and every other coupling of the cell tried alone gives
+   under 0.05%. The tracks are being separated by a grounded track.
+
+Extracted fingers tripled the device count
+   Magic extracts every finger as a device, so the drawn stage core had 272 MOSFETs against 80
+   in its schematic, and a stage run took 279 s of CPU instead of 125 s. tools/merge_fingers.tcl
+   merges each device's fingers into one finger with m and mult set to their number, which keeps
+   the kit's width-dependent corner shift and one mismatch draw, and gives the same figures.
 
 Amplifier and bias
 ------------------
@@ -80,6 +133,21 @@ Start-up device with no model at ss_cold
 
 Clock generator, references and input multiplexer
 -------------------------------------------------
+Switch gates closed together within 1 ns
+   Measured at the switch gates rather than at the phases, the input multiplexer made its new
+   path 1.0 ns after breaking the old one at tt, and the stage logic's gates trailed the phases
+   by up to 0.7 ns, which at ff_hot would have left under 2 ns. The multiplexer's latch pull-ups
+   are 2.5 um long, which gives 3.7 ns, and the non-overlap resistors are 60 kohm, which gives a
+   smallest gap of 2.36 ns at ff_hot at any switch gate.
+
+Comparators regenerated while the switches opened
+   At the crossing of fast devices at -40 C with high passives, stage 1's comparator decided
+   +1 on 0.110 V against a 0.150 V threshold, because its latch clock, 2 ns after the clock edge,
+   came 0.2 to 0.5 ns before the switches that end the sampled value opened, and their charge
+   moved the bus by 19 mV during regeneration. Each latch clock now rises about 1 ns after its
+   stage's sampling phase falls, at least 0.74 ns after the last of those switches at every
+   corner.
+
 
 Internal node shorted to a port
    A node named ``clk`` inside ``clockgen`` was the port ``CLK``, because SPICE ignores case. It is
