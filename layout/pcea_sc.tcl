@@ -12,7 +12,8 @@ proc g5 {v} {
 }
 
 proc at {x0 y0 x1 y1} {
-    box values [g5 $x0]um [g5 $y0]um [g5 $x1]um [g5 $y1]um
+    box values [g5 [expr {min($x0, $x1)}]]um [g5 [expr {min($y0, $y1)}]]um \
+        [g5 [expr {max($x0, $x1)}]]um [g5 [expr {max($y0, $y1)}]]um
 }
 
 proc rect {layer x0 y0 x1 y1} {
@@ -49,6 +50,75 @@ proc via23 {x y} {
     via2 $x $y
     via3 $x $y
     rect m3 [expr {$x - 0.3}] [expr {$y - 0.21}] [expr {$x + 0.3}] [expr {$y + 0.21}]
+}
+
+# a summing-plate vertical on metal 3. where another summing plate's wire crosses it, it
+# drops to metal 2 under a grounded metal 3 bridge, because even a bare crossing couples
+# the two plates by about 0.1 fF. a bridge is tied to the grounded tracks at both sides,
+# or by via 3 to the nearest of the grounded lines given.
+proc sum_vertical {x width y0 y1 crossings {lines {}}} {
+
+    # bridges, merged where they come close and kept within 0.3 um of the ends
+    set spans {}
+    set ties {}
+    foreach y $crossings {
+        set low [expr {$y - $::bridge_half}]
+        set high [expr {$y + $::bridge_half}]
+        if {[llength $lines]} {
+            set near [lindex $lines 0]
+            foreach line $lines {
+                if {abs($line - $y) < abs($near - $y)} {set near $line}
+            }
+            set low [expr {min($low, $near - 0.25)}]
+            set high [expr {max($high, $near + 0.25)}]
+            lappend ties $near
+        }
+        lappend spans [list [expr {max($low, $y0 - 0.3)}] [expr {min($high, $y1 + 0.3)}]]
+    }
+    set bridges {}
+    foreach span [lsort -real -index 0 $spans] {
+        lassign $span low high
+        if {[llength $bridges] && $low < [lindex $bridges end 1] + 2.0} {
+            lset bridges end 1 [expr {max($high, [lindex $bridges end 1])}]
+        } else {
+            lappend bridges $span
+        }
+    }
+    foreach y [lsort -unique -real $ties] {
+        via3 $x $y
+    }
+
+    # metal 3 between the drops, metal 2 under the bridges
+    set from $y0
+    foreach bridge $bridges {
+        lassign $bridge low high
+        set a [expr {max($low - 0.5, $y0)}]
+        set b [expr {min($high + 0.5, $y1)}]
+        if {$a > $y0} {
+            vwire m3 $x $width $from $a
+            via2 $x $a
+        }
+        vwire m2 $x 0.3 $a $b
+        if {$b < $y1} {
+            via2 $x $b
+        }
+        set from $b
+        rect m3 [expr {$x - 0.5}] $low [expr {$x + 0.5}] $high
+        if {[llength $lines]} continue
+
+        # necks to the side tracks. metal 2 under them keeps neighbouring drops apart.
+        foreach side {-1 1} {
+            set shield [expr {$x + $side * $::sum_pitch}]
+            set outer [expr {$shield + $side * 0.21}]
+            rect m3 [expr {$x + $side * 0.5}] $low $outer [expr {$low + 0.3}]
+            rect m3 [expr {$x + $side * 0.5}] [expr {$high - 0.3}] $outer $high
+            vwire m2 $shield 0.3 $a $b
+            via2 $shield [expr {($low + $high) / 2.0}]
+        }
+    }
+    if {$from < $y1} {
+        vwire m3 $x $width $from $y1
+    }
 }
 
 proc pin {net layer x0 y0 x1 y1} {
@@ -95,17 +165,6 @@ array set strip {plain {9.12 9.6} mirrored {0.02 0.5}}
 
 # array floorplan: six columns and six rows with the dummy ring outside the 4 x 4 core
 
-set sum_gap 17.24
-set plate_gap 13.0
-set row_pitch 9.40
-set column_x {0}
-foreach step [list $plate_gap $sum_gap $plate_gap $sum_gap $plate_gap] {
-    lappend column_x [expr {[lindex $column_x end] + $step}]
-}
-proc column_kind {column} {expr {$column % 2 ? "mirrored" : "plain"}}
-set array_w [expr {[lindex $column_x end] + $unit_w}]
-set array_h [expr {5 * $row_pitch + $unit_h}]
-
 # common centroid: each capacitor has one corner, two edge and one inner unit, and one
 # unit in every row and column (bottom row first)
 set pattern {
@@ -116,12 +175,28 @@ set pattern {
 }
 
 # channel tracks: summing plates between top-plate sides, driven plates between strips.
-# grounded tracks flank the summing plates, which would otherwise couple to the bottom
-# plates of the neighbouring columns.
-set sum_order {shield 1p 2p shield 2n 1n shield}
+# every summing track has a grounded track on both sides. the outer ones keep the summing
+# plates off the bottom plates of the neighbouring columns, and the inner ones keep them
+# off each other. C2's summing plate, still held at VCMI, would take a share of the
+# signal switch's charge through any coupling to C1's, which is a gain error.
+set sum_order {shield 1p shield 2p shield 2n shield 1n shield}
 set plate_order {1p 2p 2n 1n}
+set sum_pitch 1.6
+set sum_clearance 1.2
+set bridge_half 1.5
+set sum_gap [expr {$unit_w + 2 * $sum_clearance + 0.42 + $sum_pitch * ([llength $sum_order] - 1)}]
+set plate_gap 13.0
+set row_pitch 9.40
+set column_x {0}
+foreach step [list $plate_gap $sum_gap $plate_gap $sum_gap $plate_gap] {
+    lappend column_x [expr {[lindex $column_x end] + $step}]
+}
+proc column_kind {column} {expr {$column % 2 ? "mirrored" : "plain"}}
+set array_w [expr {[lindex $column_x end] + $unit_w}]
+set array_h [expr {5 * $row_pitch + $unit_h}]
+
 proc sum_track {channel index} {
-    expr {[lindex $::column_x $channel] + 11.03 + 0.8 * $index}
+    expr {[lindex $::column_x $channel] + $::unit_w + $::sum_clearance + 0.21 + $::sum_pitch * $index}
 }
 proc plate_track {channel index} {
     expr {[lindex $::column_x $channel] + 10.27 + 0.7 * $index}
@@ -131,16 +206,21 @@ proc plate_track {channel index} {
 set stub_a 2.0
 set stub_b 6.0
 
-# rows below the array, centre lines
+# rows below the array, centre lines. the summing lines are parted by grounded lines for
+# the same reason, at a wider pitch, which keeps down what the grounded lines add to the
+# plates' capacitance.
 
 set ring_y -0.9
+set band {sum1p shield sum2p shield sum2n shield sum1n shield}
+set band_pitch 1.4
 set collect_y {}
 set shield_y {}
 set analog_y {}
+set y $ring_y
 set index 0
-foreach net {sum1p sum2p shield sum2n sum1n shield plate1p plate2p plate2n plate1n shield
-        SUMP shield SUMN shield VCMI OUTP OUTN BUSP BUSN VREFP VREFN VCM} {
-    set y [expr {-1.8 - 0.8 * $index}]
+foreach net [concat $band {plate1p plate2p plate2n plate1n shield SUMP shield SUMN shield VCMI
+        OUTP OUTN BUSP BUSN VREFP VREFN VCM}] {
+    set y [expr {$y - ($index < [llength $band] ? $band_pitch : 0.8)}]
     incr index
     if {$net eq "shield"} {
         lappend shield_y $y
@@ -295,6 +375,7 @@ for {set row 0} {$row < 6} {incr row} {
             set ys [expr {$y + $stub_b}]
             hwire m4 $ys 0.42 [expr {$track - 0.21}] [expr {$x + $top0 + 0.5}]
             via3 $track $ys
+            lappend stubs([expr {$column - 1}]) $sum_index $ys 1
             set track [expr {$array_x + [plate_track $column $plate_index]}]
             set yp [expr {$y + $stub_a}]
             hwire m3 $yp 0.4 [expr {$x + $unit_w - 0.3}] [expr {$track + 0.19}]
@@ -304,6 +385,7 @@ for {set row 0} {$row < 6} {incr row} {
             set ys [expr {$y + $stub_a}]
             hwire m4 $ys 0.42 [expr {$x + $top1 - 0.5}] [expr {$track + 0.21}]
             via3 $track $ys
+            lappend stubs($column) $sum_index $ys -1
             set track [expr {$array_x + [plate_track [expr {$column - 1}] $plate_index]}]
             set yp [expr {$y + $stub_b}]
             hwire m3 $yp 0.4 [expr {$track - 0.19}] [expr {$x + 0.3}]
@@ -328,8 +410,10 @@ for {set row 0} {$row < 5} {incr row} {
 # channel tracks, all of one length in each kind. the summing plates meet below the
 # array. the driven plates meet above it, and only the middle channel goes on down, which
 # keeps the outer strip channels clear of the summing plates' way down to the switches.
+# the summing tracks end at the highest stub, so that no drop leaves a sliver of metal 3
+# above it.
 array set collect $collect_y
-set track_top [expr {4 * $row_pitch + $unit_h}]
+set track_top [expr {4 * $row_pitch + max($stub_a, $stub_b) + 0.21}]
 set sum_bottom [expr {$collect(sum1n) - 0.21}]
 set plate_bottom [expr {$collect(plate1n) - 0.2}]
 set plate_low [expr {$row_pitch + 1.0}]
@@ -337,16 +421,33 @@ foreach cap $plate_order index {0 1 2 3} {
     set high($cap) [expr {$ring_t + 0.9 + 0.8 * $index}]
 }
 set plate_top [expr {$high(1n) + 0.2}]
+proc foreign_lines {net} {
+    lmap other {sum1p sum2p sum2n sum1n} {
+        if {$other eq $net} continue
+        set ::collect($other)
+    }
+}
 foreach channel {1 3} {
-    foreach cap $sum_order index {0 1 2 3 4 5 6} {
+    set index 0
+    foreach cap $sum_order {
         set x [expr {$array_x + [sum_track $channel $index]}]
-        vwire m3 $x 0.42 $sum_bottom $track_top
         if {$cap eq "shield"} {
+            vwire m3 $x 0.42 $sum_bottom $track_top
             via3 $x [lindex $shield_y 0]
         } else {
+            # a stub from the left column passes the tracks before its own, one from the
+            # right column those after it
+            set crossings [foreign_lines sum$cap]
+            foreach {other y direction} $stubs($channel) {
+                if {($index - $other) * $direction > 0} {
+                    lappend crossings $y
+                }
+            }
+            sum_vertical $x 0.42 $sum_bottom $track_top $crossings
             via3 $x $collect(sum$cap)
             lappend ends(sum) $x
         }
+        incr index
     }
 }
 foreach channel {0 2 4} {
@@ -473,7 +574,11 @@ foreach net $gap_nets x $descent_x {
     } else {
         set top $collect(plate1p)
     }
-    vwire m3 $x 0.4 $local_y [expr {$top + 0.2}]
+    if {[string match sum* $net]} {
+        sum_vertical $x 0.4 $local_y [expr {$top + 0.2}] [foreign_lines $net] [lrange $shield_y 0 3]
+    } else {
+        vwire m3 $x 0.4 $local_y [expr {$top + 0.2}]
+    }
     via3 $x $collect($net)
     lappend labels $net m3 [expr {$x - 0.2}] [expr {$local_y - 0.2}] [expr {$x + 0.2}] [expr {$local_y + 0.2}]
 }
