@@ -6,7 +6,7 @@ lichen-cyclic start-up: bias lines and output common modes after the supplies ra
 
 .param period=416.6667n duty=0.5 powered=0 release=3.1u ripple_amp=0 ripple_phase=0 ripple_step=0
 .param first={10n + 8*period}
-.param tstop=8u
+.param tstop=6u
 .csparam period={period} tstop={tstop}
 
 vinp inp 0 0.9
