@@ -21,13 +21,34 @@ proc points {error offset reference inputs} {
     }
 }
 
-set inputs {-0.55 -0.3 -0.1 0.02 0.12 0.25 0.5}
+# ideal stage on three points a band, at -0.1, 0 and +0.1 V about -0.35, 0 and +0.35 V
+# In this set the input less 0.35 digit, the digit and a constant are orthogonal, so a
+# residue error e at +0.45 V moves the gain by e/0.6 and leaves an rms residual of
+# e sqrt(5)/9, and a bow of +e, -2e, +e across the D = 0 band moves no parameter at all.
+proc bands {} {
+    set result {}
+    foreach digit {-1 0 1} {
+        foreach spread {-0.1 0.0 0.1} {
+            set input [expr {0.35 * $digit + $spread}]
+            lappend result [list $input $digit [expr {2.0 * $input - 0.6 * $digit}]]
+        }
+    }
+    return $result
+}
 
-test fit-ideal {an ideal stage has no gain error and the full reference} -body {
+proc shift {points index amount} {
+    lset points $index 2 [expr {[lindex $points $index 2] + $amount}]
+}
+
+set inputs {-0.55 -0.3 -0.2 -0.1 0.02 0.12 0.25 0.5}
+
+# fit
+
+test fit-ideal {an ideal stage has no gain error, no residual and the full reference} -body {
     set result [residue::fit [points 0.0 0.0 0.6 $inputs]]
     list [near [dict get $result gain] 2.0 1e-12] [near [dict get $result reference] 0.6 1e-12] \
-        [near [dict get $result gain_err_pct] 0.0 1e-9]
-} -result {1 1 1}
+        [near [dict get $result gain_err_pct] 0.0 1e-9] [near [dict get $result rms_mv] 0.0 1e-9]
+} -result {1 1 1 1}
 
 test fit-low-gain {a gain 0.1% low reads 0.1%} -body {
     set result [residue::fit [points -0.001 0.003 0.598 $inputs]]
@@ -49,32 +70,90 @@ test fit-factor-two {a stage of gain 1 reads 50%} -body {
     near [dict get [residue::fit $values] gain_err_pct] 50.0 1e-9
 } -result 1
 
-test fit-one-digit {points of one band alone fail} -body {
-    residue::fit [points 0.0 0.0 0.6 {0.2 0.3 0.4 0.5}]
-} -returnCodes error -match glob -result {every point has the digit 1*}
+test fit-one-point-off {0.3 mV on one D = +1 point of an ideal stage, in both orders} -body {
+    set points [shift [bands] 8 0.3e-3]
+    lmap order [list $points [lreverse $points]] {
+        set result [residue::fit $order]
+        list [near [dict get $result gain] 2.0005 1e-12] [near [dict get $result gain_err_pct] 0.025 1e-9] \
+            [near [dict get $result rms_mv] [expr {0.3 * sqrt(5.0) / 9.0}] 1e-9]
+    }
+} -result {{1 1 1} {1 1 1}}
 
-test read-known {a points file gives its inputs, digits and residues} -body {
+test fit-rms-known {a bow of 0.3 mV across the D = 0 band leaves an rms residual of 0.245 mV and no gain error} -body {
+    set points [shift [shift [shift [bands] 3 0.3e-3] 4 -0.6e-3] 5 0.3e-3]
+    set result [residue::fit $points]
+    list [near [dict get $result rms_mv] [expr {0.3 * sqrt(6.0 / 9.0)}] 1e-9] \
+        [near [dict get $result gain_err_pct] 0.0 1e-9] [near [dict get $result reference] 0.6 1e-12]
+} -result {1 1 1}
+
+test fit-missing-band {points without a D = 0 band fail} -body {
+    residue::fit [points 0.0 0.0 0.6 {-0.55 -0.45 -0.3 -0.2 0.2 0.3 0.45 0.55}]
+} -returnCodes error -result {no point with D = 0}
+
+test fit-one-band {points of one band alone fail} -body {
+    residue::fit [points 0.0 0.0 0.6 {0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55}]
+} -returnCodes error -result {no point with D = -1 or 0}
+
+test fit-seven {seven points fail} -body {
+    residue::fit [points 0.0 0.0 0.6 [lrange $inputs 1 end]]
+} -returnCodes error -result {7 points, fewer than 8}
+
+# reading
+
+test read-known {a points file gives each stage's inputs, digits and residues} -body {
     residue::read_points [case stage_known]
-} -result {{-0.3 -1 0.0} {0.05 0 0.1} {0.25 1 -0.1} {0.1 0 0.2}}
+} -result {1 {{-0.3 -1 0.0} {0.05 0 0.1}} 2 {{0.25 1 -0.1} {0.1 0 0.2}}}
 
 test read-swapped {H without L fails} -body {
     residue::read_points [case stage_swapped]
-} -returnCodes error -result {H is set while L is not}
+} -returnCodes error -result {stage 2: H is set while L is not}
 
 test read-metastable {a latch output at mid supply fails} -body {
     residue::read_points [case stage_metastable]
-} -returnCodes error -result {low at 0.9 V is not a logic level}
+} -returnCodes error -result {stage 1: low at 0.9 V is not a logic level}
 
 test read-garbled {a value that is not a number fails} -body {
     residue::read_points [case stage_garbled]
 } -returnCodes error -match glob -result {line 3: cannot read *}
 
-test read-short {fewer than four points fail} -body {
-    residue::read_points [case stage_short]
-} -returnCodes error -match glob -result {*holds 3 points, fewer than 4}
+test read-repeated {a point given twice fails} -body {
+    residue::read_points [case stage_order]
+} -returnCodes error -result {line 5: point 1 of stage 2 out of order}
 
 test read-missing {a file that does not exist fails} -body {
     residue::read_points [case no_such_points]
 } -returnCodes error -match glob -result {no points at *}
+
+# both stages
+
+test worse-first {stage 1 has the worse gain error and stage 2 the worse residual} -body {
+    set result [residue::evaluate [case stage_worse_first]]
+    list [near [dict get $result gain_err_pct] 0.08 1e-6] \
+        [near [dict get $result fit_rms_mv] [expr {0.2 * sqrt(6.0 / 9.0)}] 1e-6]
+} -result {1 1}
+
+test worse-second {stage 2 has the worse gain error and stage 1 the worse residual} -body {
+    set result [residue::evaluate [case stage_worse_second]]
+    list [near [dict get $result gain_err_pct] 0.08 1e-6] \
+        [near [dict get $result fit_rms_mv] [expr {0.2 * sqrt(6.0 / 9.0)}] 1e-6]
+} -result {1 1}
+
+test each-stage {each stage keeps its own fit} -body {
+    set stages [dict get [residue::evaluate [case stage_worse_first]] stages]
+    list [near [dict get $stages 1 gain] 1.9984 1e-8] [near [dict get $stages 2 gain] 2.0004 1e-8] \
+        [near [dict get $stages 1 rms_mv] [expr {0.05 * sqrt(6.0 / 9.0)}] 1e-6]
+} -result {1 1 1}
+
+test stage-no-band {a stage whose points miss a band fails} -body {
+    residue::evaluate [case stage_no_band]
+} -returnCodes error -result {stage 2: no point with D = 0}
+
+test stage-short {a stage with seven points fails} -body {
+    residue::evaluate [case stage_short]
+} -returnCodes error -result {stage 1: 7 points, fewer than 8}
+
+test stage-absent {a file without one stage's points fails} -body {
+    residue::evaluate [case stage_absent]
+} -returnCodes error -result {stage 1: 0 points, fewer than 8}
 
 cleanupTests

@@ -1,21 +1,29 @@
 # usage: tclsh tools/residue.tcl   (run by signoff after benches/stage.sp, in SIGNOFF_DIR)
-# Fits the residue of the measured stage against its sampled input and prints the gain error.
+# Fits the residue of each stage against its sampled input and prints the gain errors and the
+# rms fit residuals.
 
 source [file join [file dirname [file normalize [info script]]] codes.tcl]
 
-namespace eval residue {}
+namespace eval residue {
+    variable stages {1 2}
+    variable fewest 8
+}
 
 proc residue::fail {message} {
     return -code error -errorcode {RESIDUE} $message
 }
 
-# lines "point K input X residue R high H low L", volts; H and L are latch outputs
+# lines "stage S point K input X residue R high H low L", volts; H and L are latch outputs
 proc residue::read_points {path} {
+    variable stages
     if {[catch {codes::slurp $path points} text]} {
         fail $text
     }
     set vdd ""
-    set points {}
+    set raw [dict create]
+    foreach stage $stages {
+        dict set raw $stage {}
+    }
     set line_number 0
     foreach line [split $text \n] {
         incr line_number
@@ -28,12 +36,13 @@ proc residue::read_points {path} {
             set vdd [lindex $words 1]
             continue
         }
-        if {[llength $words] != 10 || [lindex $words 0] ne "point"
-                || ![string is integer -strict [lindex $words 1]]} {
+        lassign $words keyword stage point_word index
+        if {[llength $words] != 12 || $keyword ne "stage" || $stage ni $stages
+                || $point_word ne "point" || ![string is integer -strict $index]} {
             fail "line $line_number: cannot read '$line'"
         }
         set fields [dict create]
-        foreach {name value} [lrange $words 2 end] {
+        foreach {name value} [lrange $words 4 end] {
             if {$name ni {input residue high low} || ![string is double -strict $value]} {
                 fail "line $line_number: cannot read '$line'"
             }
@@ -42,44 +51,61 @@ proc residue::read_points {path} {
         if {[dict size $fields] != 4} {
             fail "line $line_number: cannot read '$line'"
         }
-        lappend points $fields
+        if {$index != [llength [dict get $raw $stage]] + 1} {
+            fail "line $line_number: point $index of stage $stage out of order"
+        }
+        dict lappend raw $stage $fields
     }
     if {$vdd eq ""} {
         fail "$path holds no supply line"
     }
-    if {[llength $points] < 4} {
-        fail "$path holds [llength $points] points, fewer than 4"
-    }
-    set result {}
-    foreach point $points {
-        set bits {}
-        foreach name {high low} {
-            set value [dict get $point $name]
-            if {$value < 0.2 * $vdd} {
-                lappend bits 0
-            } elseif {$value > 0.8 * $vdd} {
-                lappend bits 1
-            } else {
-                fail "$name at $value V is not a logic level"
+
+    set result [dict create]
+    foreach stage $stages {
+        set points {}
+        foreach point [dict get $raw $stage] {
+            set bits {}
+            foreach name {high low} {
+                set value [dict get $point $name]
+                if {$value < 0.2 * $vdd} {
+                    lappend bits 0
+                } elseif {$value > 0.8 * $vdd} {
+                    lappend bits 1
+                } else {
+                    fail "stage $stage: $name at $value V is not a logic level"
+                }
             }
+            lassign $bits high low
+            if {$high && !$low} {
+                fail "stage $stage: H is set while L is not"
+            }
+            lappend points [list [dict get $point input] [expr {$high + $low - 1}] [dict get $point residue]]
         }
-        lassign $bits high low
-        if {$high && !$low} {
-            fail "H is set while L is not"
-        }
-        lappend result [list [dict get $point input] [expr {$high + $low - 1}] [dict get $point residue]]
+        dict set result $stage $points
     }
     return $result
 }
 
 # least squares of residue = gain input + offset - digit reference
 proc residue::fit {points} {
+    variable fewest
+    if {[llength $points] < $fewest} {
+        fail "[llength $points] points, fewer than $fewest"
+    }
+    set missing {}
+    foreach band {-1 0 1} {
+        if {[lsearch -exact -integer -index 1 $points $band] < 0} {
+            lappend missing $band
+        }
+    }
+    if {[llength $missing] > 0} {
+        fail "no point with D = [join $missing { or }]"
+    }
+
     set matrix {{0.0 0.0 0.0} {0.0 0.0 0.0} {0.0 0.0 0.0}}
     set vector {0.0 0.0 0.0}
-    set digits {}
     foreach point $points {
         lassign $point input digit value
-        lappend digits $digit
         set row [list $input 1.0 [expr {-$digit}]]
         for {set i 0} {$i < 3} {incr i} {
             lset vector $i [expr {[lindex $vector $i] + [lindex $row $i] * $value}]
@@ -87,9 +113,6 @@ proc residue::fit {points} {
                 lset matrix $i $j [expr {[lindex $matrix $i $j] + [lindex $row $i] * [lindex $row $j]}]
             }
         }
-    }
-    if {[llength [lsort -unique $digits]] < 2} {
-        fail "every point has the digit [lindex $digits 0], so the reference cannot be separated"
     }
 
     # gaussian elimination with partial pivoting
@@ -126,20 +149,58 @@ proc residue::fit {points} {
         lset solution $row [expr {$sum / [lindex $matrix $row $row]}]
     }
     lassign $solution gain offset reference
-    return [dict create gain $gain offset $offset reference $reference \
-        gain_err_pct [expr {100.0 * abs($gain / 2.0 - 1.0)}]]
+
+    set squares 0.0
+    foreach point $points {
+        lassign $point input digit value
+        set squares [expr {$squares + ($value - $gain * $input - $offset + $digit * $reference)**2}]
+    }
+    return [dict create gain $gain offset $offset reference $reference count [llength $points] \
+        gain_err_pct [expr {100.0 * abs($gain / 2.0 - 1.0)}] \
+        rms_mv [expr {1e3 * sqrt($squares / [llength $points])}]]
+}
+
+# each stage's fit, and the worse gain error and rms residual of the two
+proc residue::evaluate {path} {
+    variable stages
+    set points [read_points $path]
+    set fits [dict create]
+    set worst_gain 0.0
+    set worst_rms 0.0
+    foreach stage $stages {
+        if {[catch {fit [dict get $points $stage]} result]} {
+            fail "stage $stage: $result"
+        }
+        dict set fits $stage $result
+        set worst_gain [expr {max($worst_gain, [dict get $result gain_err_pct])}]
+        set worst_rms [expr {max($worst_rms, [dict get $result rms_mv])}]
+    }
+    return [dict create stages $fits gain_err_pct $worst_gain fit_rms_mv $worst_rms]
+}
+
+proc residue::report {result} {
+    set lines {}
+    dict for {stage fit} [dict get $result stages] {
+        dict with fit {
+            set error [expr {100.0 * ($gain / 2.0 - 1.0)}]
+            lappend lines [format "stage %d fit over %d points: gain %.6f (%+.4f%%), offset %.3f mV,\
+                reference %.4f V, rms residual %.4f mV" \
+                $stage $count $gain $error [expr {1e3 * $offset}] $reference $rms_mv]
+        }
+    }
+    lappend lines [format "gain_err_pct = %.5f" [dict get $result gain_err_pct]]
+    lappend lines [format "fit_rms_mv = %.5f" [dict get $result fit_rms_mv]]
+    return [join $lines \n]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
         set points_path [file join [codes::run_dir] points.txt]
         codes::extract [file join [codes::run_dir] run.log] $points_path
-        residue::fit [residue::read_points $points_path]
+        residue::evaluate $points_path
     } result]} {
         puts stderr "stage: $result"
         exit 1
     }
-    puts [format "fit: gain %.6f, offset %.3f mV, reference %.4f V" [dict get $result gain] \
-        [expr {1e3 * [dict get $result offset]}] [dict get $result reference]]
-    puts [format "gain_err_pct = %.5f" [dict get $result gain_err_pct]]
+    puts [residue::report $result]
 }
