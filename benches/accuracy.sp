@@ -19,10 +19,10 @@ set num_threads=1
 save v(d1h) v(d1l) v(d2h) v(d2l) v(xadc.s1p) v(xadc.s1n) v(xadc.s2p) v(xadc.s2n)
 
 * residues 5 ns before the end of each configuration a, digits as in the digit record; the
-* first run has the converter benches' step limit of 4 ns, the second 0.5 ns
+* first run has the converter benches' step limit of 2 ns, the second 0.5 ns
 foreach run 1 2
   set tag = a
-  let tmax = 4n
+  let tmax = 2n
   if $run = 2
     set tag = b
     option reltol=1e-5

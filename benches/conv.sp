@@ -54,7 +54,7 @@ vinn inn 0 pwl(0 {0.9-vin(c0)}
 .control
 set num_threads=1
 save v(soc) v(d1h) v(d1l) v(d2h) v(d2l) v(vddd)
-tran 0.5n $&tstop 0 4n
+tran 0.5n $&tstop 0 2n
 echo "record level 0 9"
 echo "record level 1 76"
 echo "record level 2 143"

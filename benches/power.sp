@@ -17,7 +17,7 @@ vinn inn 0 {0.9 - vin}
 .control
 set num_threads=1
 save i(vddad) i(vddd) v(vdda) v(vddd)
-tran 0.5n $&tstop 0 4n
+tran 0.5n $&tstop 0 2n
 let supply = -(v(vdda)*i(vddad) + v(vddd)*i(vddd))
 meas tran energy integ supply from=$&first to=$&tstop
 let power_mw = 1e3*energy/(tstop - first)

@@ -18,7 +18,7 @@ vinn inn 0 {0.9 - vin}
 .control
 set num_threads=1
 save v(soc) v(d1h) v(d1l) v(d2h) v(d2l) v(vddd)
-tran 0.5n $&tstop 0 4n
+tran 0.5n $&tstop 0 2n
 echo "record level 0 512"
 echo "record level 1 512"
 .endc

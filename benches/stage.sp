@@ -2,13 +2,11 @@
 .include ../spice/stage.sp
 .include ../spice/adc.sp
 .include harness.sp
+.include held.sp
 
 * CLK at 45% duty puts stage 2's configuration a (P2) in the short half
-.param period=416.6667n duty=0.45 ripple_amp=0 ripple_phase=0 ripple_step=0
-
-* The first conversion starts 3.3 us after the supplies. At ss_cold the bias settles 3.0 us after
-* them, and a start at 2.5 us put 0.1 mV of error on stage 2's first point in one mismatch sample.
-.param first={10n + 8*period}
+.param period=416.6667n duty=0.45 powered=1 ripple_amp=0 ripple_phase=0 ripple_step=0
+.param first={10n + 3*period}
 .param release={first - period/2}
 .param lsb={1.2/1024}
 
@@ -36,17 +34,17 @@ vinn inn 0 pwl(0 {0.9 - vin1} {change} {0.9 - vin1} {change + 10n} {0.9 - vin2})
 set num_threads=1
 save v(d1h) v(d1l) v(d2h) v(d2l) v(vddd) v(xadc.s1p) v(xadc.s1n) v(xadc.s2p) v(xadc.s2n)
 + v(xadc.p1) v(xadc.p2) v(xadc.p3) v(xadc.p4) v(xadc.p1e) v(xadc.p2e) v(xadc.p3e) v(xadc.p4e)
-+ v(xadc.xs2.xcore.xsc.plate1p) v(xadc.xs2.xcore.xsc.sum1p) v(xadc.xs2.xcore.xsc.plate1n) v(xadc.xs2.xcore.xsc.sum1n)
-+ v(xadc.xs2.xcore.xsc.plate2p) v(xadc.xs2.xcore.xsc.sum2p) v(xadc.xs2.xcore.xsc.plate2n) v(xadc.xs2.xcore.xsc.sum2n)
-+ v(xadc.xs1.xcore.xsc.plate1p) v(xadc.xs1.xcore.xsc.sum1p) v(xadc.xs1.xcore.xsc.plate1n) v(xadc.xs1.xcore.xsc.sum1n)
-+ v(xadc.xs1.xcore.xsc.plate2p) v(xadc.xs1.xcore.xsc.sum2p) v(xadc.xs1.xcore.xsc.plate2n) v(xadc.xs1.xcore.xsc.sum2n)
++ v(xadc.xs2.xcore.xsc_plate1p) v(xadc.xs2.xcore.xsc_sum1p) v(xadc.xs2.xcore.xsc_plate1n) v(xadc.xs2.xcore.xsc_sum1n)
++ v(xadc.xs2.xcore.xsc_plate2p) v(xadc.xs2.xcore.xsc_sum2p) v(xadc.xs2.xcore.xsc_plate2n) v(xadc.xs2.xcore.xsc_sum2n)
++ v(xadc.xs1.xcore.xsc_plate1p) v(xadc.xs1.xcore.xsc_sum1p) v(xadc.xs1.xcore.xsc_plate1n) v(xadc.xs1.xcore.xsc_sum1n)
++ v(xadc.xs1.xcore.xsc_plate2p) v(xadc.xs1.xcore.xsc_sum2p) v(xadc.xs1.xcore.xsc_plate2n) v(xadc.xs1.xcore.xsc_sum2n)
 tran 0.5n $&tstop 0 2n
 
 * differential voltage across each capacitor and at each output
-let c1s2 = v(xadc.xs2.xcore.xsc.plate1p) - v(xadc.xs2.xcore.xsc.sum1p) - v(xadc.xs2.xcore.xsc.plate1n) + v(xadc.xs2.xcore.xsc.sum1n)
-let c2s2 = v(xadc.xs2.xcore.xsc.plate2p) - v(xadc.xs2.xcore.xsc.sum2p) - v(xadc.xs2.xcore.xsc.plate2n) + v(xadc.xs2.xcore.xsc.sum2n)
-let c1s1 = v(xadc.xs1.xcore.xsc.plate1p) - v(xadc.xs1.xcore.xsc.sum1p) - v(xadc.xs1.xcore.xsc.plate1n) + v(xadc.xs1.xcore.xsc.sum1n)
-let c2s1 = v(xadc.xs1.xcore.xsc.plate2p) - v(xadc.xs1.xcore.xsc.sum2p) - v(xadc.xs1.xcore.xsc.plate2n) + v(xadc.xs1.xcore.xsc.sum2n)
+let c1s2 = v(xadc.xs2.xcore.xsc_plate1p) - v(xadc.xs2.xcore.xsc_sum1p) - v(xadc.xs2.xcore.xsc_plate1n) + v(xadc.xs2.xcore.xsc_sum1n)
+let c2s2 = v(xadc.xs2.xcore.xsc_plate2p) - v(xadc.xs2.xcore.xsc_sum2p) - v(xadc.xs2.xcore.xsc_plate2n) + v(xadc.xs2.xcore.xsc_sum2n)
+let c1s1 = v(xadc.xs1.xcore.xsc_plate1p) - v(xadc.xs1.xcore.xsc_sum1p) - v(xadc.xs1.xcore.xsc_plate1n) + v(xadc.xs1.xcore.xsc_sum1n)
+let c2s1 = v(xadc.xs1.xcore.xsc_plate2p) - v(xadc.xs1.xcore.xsc_sum2p) - v(xadc.xs1.xcore.xsc_plate2n) + v(xadc.xs1.xcore.xsc_sum2n)
 let out1 = v(xadc.s1p) - v(xadc.s1n)
 let out2 = v(xadc.s2p) - v(xadc.s2n)
 

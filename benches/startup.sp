@@ -38,7 +38,7 @@ rob2n ob2n vcmb 1k
 set num_threads=1
 save v(xadc.vbp) v(xadc.vbpc) v(xadc.vbn) v(xadc.vbnc) v(vbpb) v(vbpcb) v(vbnb) v(vbncb)
 + v(xadc.s1p) v(xadc.s1n) v(xadc.s2p) v(xadc.s2n) v(xadc.xs1.ser) v(xadc.xs2.ser)
-tran 0.5n $&tstop 0 4n
+tran 0.5n $&tstop 0 2n
 
 * bias ready: the last time a line is off its final value by more than 1%
 let missing = 0
