@@ -16,6 +16,13 @@ vinn inn 0 {0.9 - vin}
 
 .control
 set num_threads=1
+
+* cmfb control nodes start at VBN
+op
+let vbn_start = v(xadc.vbn)
+alterparam cmc_start = $&vbn_start
+reset
+
 save v(d1h) v(d1l) v(d2h) v(d2l) v(xadc.s1p) v(xadc.s1n) v(xadc.s2p) v(xadc.s2n)
 
 * residues 5 ns before the end of each configuration a, digits as in the digit record; the

@@ -53,6 +53,13 @@ vinn inn 0 pwl(0 {0.9-vin(c0)}
 
 .control
 set num_threads=1
+
+* cmfb control nodes start at VBN
+op
+let vbn_start = v(xadc.vbn)
+alterparam cmc_start = $&vbn_start
+reset
+
 save v(soc) v(d1h) v(d1l) v(d2h) v(d2l) v(vddd)
 tran 0.5n $&tstop 0 2n
 echo "record level 0 9"

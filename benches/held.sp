@@ -1,8 +1,9 @@
 * converter held in reset at its operating point
 * The latches would otherwise sit at their metastable points: comparator decisions clear, the
-* input multiplexer on the input. Each cmfb control node floats at DC, so it starts near its
-* balance and the common-mode loops settle before the release at 1.1 us.
+* input multiplexer on the input. Each cmfb control node floats at DC, so it starts at
+* cmc_start, which the deck sets to VBN, its balance, from an operating point of the bias.
+.param cmc_start=0.7
 .ic v(d1h)=0 v(d1l)=0 v(d2h)=0 v(d2l)=0
 .ic v(xadc.xs1.hb)={vdd} v(xadc.xs1.lb)={vdd} v(xadc.xs2.hb)={vdd} v(xadc.xs2.lb)={vdd}
 .ic v(xadc.xmux.sel)={vddd} v(xadc.xmux.sel_b)=0
-.ic v(xadc.xs1.xcore.cmc)=0.7 v(xadc.xs2.xcore.cmc)=0.7
+.ic v(xadc.xs1.xcore.cmc)={cmc_start} v(xadc.xs2.xcore.cmc)={cmc_start}

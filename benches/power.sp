@@ -16,6 +16,13 @@ vinn inn 0 {0.9 - vin}
 
 .control
 set num_threads=1
+
+* cmfb control nodes start at VBN
+op
+let vbn_start = v(xadc.vbn)
+alterparam cmc_start = $&vbn_start
+reset
+
 save i(vddad) i(vddd) v(vdda) v(vddd)
 tran 0.5n $&tstop 0 2n
 let supply = -(v(vdda)*i(vddad) + v(vddd)*i(vddd))

@@ -32,6 +32,13 @@ vinn inn 0 pwl(0 {0.9 - vin1} {change} {0.9 - vin1} {change + 10n} {0.9 - vin2})
 
 .control
 set num_threads=1
+
+* cmfb control nodes start at VBN
+op
+let vbn_start = v(xadc.vbn)
+alterparam cmc_start = $&vbn_start
+reset
+
 save v(d1h) v(d1l) v(d2h) v(d2l) v(vddd) v(xadc.s1p) v(xadc.s1n) v(xadc.s2p) v(xadc.s2n)
 + v(xadc.p1) v(xadc.p2) v(xadc.p3) v(xadc.p4) v(xadc.p1e) v(xadc.p2e) v(xadc.p3e) v(xadc.p4e)
 + v(xadc.xs2.xcore.xsc_plate1p) v(xadc.xs2.xcore.xsc_sum1p) v(xadc.xs2.xcore.xsc_plate1n) v(xadc.xs2.xcore.xsc_sum1n)

@@ -156,4 +156,17 @@ test stage-absent {a file without one stage's points fails} -body {
     residue::evaluate [case stage_absent]
 } -returnCodes error -result {stage 1: 0 points, fewer than 8}
 
+test stage-outer-bands {stage 1 without a middle band is fitted on its two outer bands} -body {
+    set result [residue::evaluate [case stage_outer_bands]]
+    set first [dict get $result stages 1]
+    list [near [dict get $first gain] 2.001 1e-9] [near [dict get $first offset] 0.0002 1e-9] \
+        [near [dict get $first reference] 0.6 1e-9] [dict get $first missing] \
+        [near [dict get $result gain_err_pct] 0.05 1e-6] \
+        [string match "*note: stage 1 has no point with D = 0*" [residue::report $result]]
+} -result {1 1 1 0 1 1}
+
+test stage-one-band {stage 1 with one band alone fails} -body {
+    residue::evaluate [case stage_one_band]
+} -returnCodes error -result {stage 1: only 1 bands hold two points or more, fewer than 2}
+
 cleanupTests

@@ -7,6 +7,12 @@ source [file join [file dirname [file normalize [info script]]] codes.tcl]
 namespace eval residue {
     variable stages {1 2}
     variable fewest 8
+
+    # Stage 2, the measured stage, must show all three bands. Stage 1 is fitted from the same run
+    # and needs two bands of at least two points each: its comparators decide on a bus that the
+    # previous stage has just let go, so with mismatch its middle band can narrow until no input
+    # of the two levels lands in it, and two bands still give gain, offset and reference.
+    variable bands {1 2 2 3}
 }
 
 proc residue::fail {message} {
@@ -87,19 +93,26 @@ proc residue::read_points {path} {
 }
 
 # least squares of residue = gain input + offset - digit reference
-proc residue::fit {points} {
+proc residue::fit {points {needed 3}} {
     variable fewest
     if {[llength $points] < $fewest} {
         fail "[llength $points] points, fewer than $fewest"
     }
     set missing {}
+    set present 0
     foreach band {-1 0 1} {
-        if {[lsearch -exact -integer -index 1 $points $band] < 0} {
+        set count [llength [lsearch -all -exact -integer -index 1 $points $band]]
+        if {$count == 0} {
             lappend missing $band
+        } elseif {$count >= 2} {
+            incr present
         }
     }
-    if {[llength $missing] > 0} {
+    if {$needed == 3 && [llength $missing] > 0} {
         fail "no point with D = [join $missing { or }]"
+    }
+    if {$present < $needed} {
+        fail "only $present bands hold two points or more, fewer than $needed"
     }
 
     set matrix {{0.0 0.0 0.0} {0.0 0.0 0.0} {0.0 0.0 0.0}}
@@ -156,6 +169,7 @@ proc residue::fit {points} {
         set squares [expr {$squares + ($value - $gain * $input - $offset + $digit * $reference)**2}]
     }
     return [dict create gain $gain offset $offset reference $reference count [llength $points] \
+        missing $missing \
         gain_err_pct [expr {100.0 * abs($gain / 2.0 - 1.0)}] \
         rms_mv [expr {1e3 * sqrt($squares / [llength $points])}]]
 }
@@ -167,8 +181,9 @@ proc residue::evaluate {path} {
     set fits [dict create]
     set worst_gain 0.0
     set worst_rms 0.0
+    variable bands
     foreach stage $stages {
-        if {[catch {fit [dict get $points $stage]} result]} {
+        if {[catch {fit [dict get $points $stage] [dict get $bands $stage]} result]} {
             fail "stage $stage: $result"
         }
         dict set fits $stage $result
@@ -186,6 +201,9 @@ proc residue::report {result} {
             lappend lines [format "stage %d fit over %d points: gain %.6f (%+.4f%%), offset %.3f mV,\
                 reference %.4f V, rms residual %.4f mV" \
                 $stage $count $gain $error [expr {1e3 * $offset}] $reference $rms_mv]
+            if {[llength $missing] > 0} {
+                lappend lines "note: stage $stage has no point with D = [join $missing { or }]"
+            }
         }
     }
     lappend lines [format "gain_err_pct = %.5f" [dict get $result gain_err_pct]]
