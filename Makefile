@@ -65,13 +65,22 @@ build/layout/stage_core.mag: layout/stage_core.tcl spice/stage_core.sp build/lay
 
 # extracted netlists of the cells in signoff/core.toml, and the same with their fingers merged
 CORE_CELLS := $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' signoff/core.toml | tr -d '",')
-extracted: layout
+extracted: layout build/kitcells.spice
 	test -n "$(CORE_CELLS)" || (echo "no cells list in signoff/core.toml" >&2; exit 1)
 	signoff extract signoff/core.toml
 	mkdir -p build/merged
 	for cell in $(CORE_CELLS); do \
 	  tclsh tools/merge_fingers.tcl build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
+
+# The kit cells that the simulations use, from the kit's layout with their junctions and wiring.
+# The kit's own netlists carry no junction areas, so the internal nodes of its flip-flops have
+# almost no capacitance, and a flip-flop could change state between clock edges in a long run.
+KIT_CELLS = sky130_fd_sc_hd__inv_1 $(shell awk '/sky130_fd_sc_hd__/ {print $$NF}' spice/adc_seq.sp | sort -u)
+build/kitcells.spice: spice/adc_seq.sp
+	signoff extract signoff/core.toml $(KIT_CELLS)
+	echo "* kit cells extracted from the kit's layout by make build/kitcells.spice" > $@
+	for cell in $(KIT_CELLS); do cat build/extracted/$$cell.spice >> $@ || exit 1; done
 
 # the picture in layout/, redrawn by hand after a layout change
 layout/stage_core.png: build/layout/stage_core.mag layout/render.py

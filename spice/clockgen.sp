@@ -63,7 +63,7 @@ xlate1n late1 P1E VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xlate1c late1 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 20 ff
 xmain1n P1 late1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 40 ff load
 xmain1p P1 late1 VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the nmos
-xhold1r P1 hold1 VSS sky130_fd_pr__res_high_po_0p35 l=60 ; 60 kohm, 3 ns at the switch gates at ff_hot
+xhold1r P1 hold1 VSS sky130_fd_pr__res_high_po_0p35 l=75 ; 75 kohm, 2.3 ns at the switch gates at ff_hot
 xhold1c hold1 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; 75 ff
 
 * phase 2
@@ -79,7 +79,7 @@ xlate2n late2 P2E VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xlate2c late2 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 20 ff
 xmain2n P2 late2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 40 ff load
 xmain2p P2 late2 VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the nmos
-xhold2r P2 hold2 VSS sky130_fd_pr__res_high_po_0p35 l=60 ; 60 kohm, 3 ns at the switch gates at ff_hot
+xhold2r P2 hold2 VSS sky130_fd_pr__res_high_po_0p35 l=75 ; 75 kohm, 2.3 ns at the switch gates at ff_hot
 xhold2c hold2 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; 75 ff
 
 * phase 3
@@ -95,7 +95,7 @@ xlate3n late3 P3E VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xlate3c late3 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 20 ff
 xmain3n P3 late3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 40 ff load
 xmain3p P3 late3 VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the nmos
-xhold3r P3 hold3 VSS sky130_fd_pr__res_high_po_0p35 l=60 ; 60 kohm, 3 ns at the switch gates at ff_hot
+xhold3r P3 hold3 VSS sky130_fd_pr__res_high_po_0p35 l=75 ; 75 kohm, 2.3 ns at the switch gates at ff_hot
 xhold3c hold3 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; 75 ff
 
 * phase 4
@@ -111,7 +111,7 @@ xlate4n late4 P4E VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xlate4c late4 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 20 ff
 xmain4n P4 late4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 40 ff load
 xmain4p P4 late4 VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the nmos
-xhold4r P4 hold4 VSS sky130_fd_pr__res_high_po_0p35 l=60 ; 60 kohm, 3 ns at the switch gates at ff_hot
+xhold4r P4 hold4 VSS sky130_fd_pr__res_high_po_0p35 l=75 ; 75 kohm, 2.3 ns at the switch gates at ff_hot
 xhold4c hold4 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; 75 ff
 
 * latch clocks

@@ -169,4 +169,8 @@ test stage-one-band {stage 1 with one band alone fails} -body {
     residue::evaluate [case stage_one_band]
 } -returnCodes error -result {stage 1: only 1 bands hold two points or more, fewer than 2}
 
+test stage-single-middle {a band with a single point still counts for stage 2} -body {
+    near [dict get [residue::evaluate [case stage_single_middle]] stages 2 gain] 2.0005 1e-9
+} -result 1
+
 cleanupTests

@@ -9,7 +9,7 @@ namespace eval residue {
     variable fewest 8
 
     # Stage 2, the measured stage, must show all three bands. Stage 1 is fitted from the same run
-    # and needs two bands of at least two points each: its comparators decide on a bus that the
+    # and needs all three bands or two bands of at least two points each: its comparators decide on a bus that the
     # previous stage has just let go, so with mismatch its middle band can narrow until no input
     # of the two levels lands in it, and two bands still give gain, offset and reference.
     variable bands {1 2 2 3}
@@ -111,7 +111,7 @@ proc residue::fit {points {needed 3}} {
     if {$needed == 3 && [llength $missing] > 0} {
         fail "no point with D = [join $missing { or }]"
     }
-    if {$present < $needed} {
+    if {$needed < 3 && [llength $missing] > 0 && $present < $needed} {
         fail "only $present bands hold two points or more, fewer than $needed"
     }
 
