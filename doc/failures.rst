@@ -50,8 +50,17 @@ The sequencer's counter raced through at loose tolerances
 
 The step cap held every converter run to 0.5 ns
    ``tran 0.5n`` without a step limit never steps over 0.5 ns, and 60% of the time points of a
-   two-conversion run sat at that cap. The converter benches give TMAX explicitly (4 ns), which
+   two-conversion run sat at that cap. The converter benches give TMAX explicitly (2 ns), which
    the accuracy check passes; 10 ns changed nine decisions.
+
+A flip-flop of the sequencer changed state between clock edges
+   In one mismatch sample at ff_hot, with a 4 ns step limit, a flip-flop of adc_seq turned over
+   27 ns into P3 with its clock steady, so the sequencer ran a period ahead and the conversion
+   fell apart; three of ten samples at ff_hot did so at 4 ns, and one of thirty at 2 ns. The
+   kit's netlists of its cells carry no junction areas, so the internal nodes of a flip-flop have
+   almost nothing but gate capacitance, and one large step could land its latch in the other
+   state. The simulations now take the kit cells that they use from the kit's own layout,
+   extracted with their junctions and wiring (make build/kitcells.spice), and keep the 2 ns limit.
 
 Bypass settled the bias in a wrong state
    ``option bypass=1`` took 14% off a converter run and passed the accuracy check, but the OTA
@@ -84,14 +93,31 @@ The extraction slowed the loop by 40%
    summing-plate tracks (28 fF each to VSS) and the wider outputs. The OTA current went up by half
    again and its input pair to 0.35 um, for 3.7 ns.
 
-Coupled summing plates undid the bottom-plate sampling (open)
-   In the drawn pcea_sc the summing-plate tracks of C1 and C2 run side by side and couple by
+Coupled summing plates undid the bottom-plate sampling
+   In the drawn pcea_sc the summing-plate tracks of C1 and C2 ran side by side and coupled by
    16.6 fF a side. After C1's charge is fixed, its signal switch's charge moves C1's floating
    summing plate, and C2's summing plate, still at VCMI, takes a signal-dependent share of it
    through that coupling. Stage 2 then read a gain error of +0.26% and stage 1 a fit residual of
    0.53 mV. With only this coupling added to an otherwise clean extraction the error is +0.38%,
    +0.043% at 2 fF and +0.0025% at 0.5 fF, and every other coupling of the cell tried alone gives
-   under 0.05%. The tracks are being separated by a grounded track.
+   under 0.05%. Every summing track now runs between grounded tracks and crosses other summing
+   lines under grounded bridges, which leaves 0.10 fF and adds 11 fF to VSS on each plate.
+
+Stage 1's middle band emptied
+   In one mismatch sample at ff_hot stage 1 decided D = -1 at -0.092 V and +1 at 0.115 V, so none
+   of its ten inputs fell in its middle band and the fit refused it. Its comparators decide about
+   1 ns after the previous stage has opened its feedback switches, while that OTA's output drifts
+   open loop. Stage 1, fitted from the same run as the measured stage 2, may now be fitted on two
+   outer bands of at least two points each, which still separate gain, offset and reference, and
+   the bench says so.
+
+Stage points scatter about the fit (open)
+   The extracted stage leaves single points 0.03 to 0.06 mV off the fitted line at tt and ff_hot
+   and up to 0.3 mV at ss_cold, against 0.01 mV in the schematic with the first OTA. The schematic
+   with the present OTA leaves up to 0.09 mV at ss_cold. The first conversion's points start
+   0.1 to 0.3 mV off at ss_cold when the CMFB control nodes start from a fixed 0.7 V, and they
+   now start at VBN from an operating point of the bias, which removed part of it. The rest has
+   no cause found yet, and the row residue_fit is pending.
 
 Extracted fingers tripled the device count
    Magic extracts every finger as a device, so the drawn stage core had 272 MOSFETs against 80
@@ -137,15 +163,15 @@ Switch gates closed together within 1 ns
    Measured at the switch gates rather than at the phases, the input multiplexer made its new
    path 1.0 ns after breaking the old one at tt, and the stage logic's gates trailed the phases
    by up to 0.7 ns, which at ff_hot would have left under 2 ns. The multiplexer's latch pull-ups
-   are 2.5 um long, which gives 3.7 ns, and the non-overlap resistors are 60 kohm, which gives a
-   smallest gap of 2.36 ns at ff_hot at any switch gate.
+   are 2.5 um long, which gives 3.7 ns. With the extracted pcea_sc loading the gates, 60 kohm
+   non-overlap resistors left 1.99 ns at ff_hot, so they are 75 kohm, for 2.61 ns.
 
 Comparators regenerated while the switches opened
    At the crossing of fast devices at -40 C with high passives, stage 1's comparator decided
    +1 on 0.110 V against a 0.150 V threshold, because its latch clock, 2 ns after the clock edge,
    came 0.2 to 0.5 ns before the switches that end the sampled value opened, and their charge
    moved the bus by 19 mV during regeneration. Each latch clock now rises about 1 ns after its
-   stage's sampling phase falls, at least 0.74 ns after the last of those switches at every
+   stage's sampling phase falls, at least 0.52 ns after the last of those switches at every
    corner.
 
 
