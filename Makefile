@@ -49,17 +49,17 @@ crossings: spice/adc_seq.sp extracted
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/pcea_sc.mag build/layout/ota_core.mag build/layout/stage_core.mag
 
-build/layout/pcea_sc.mag: layout/pcea_sc.tcl spice/pcea_sc.sp
+build/layout/pcea_sc.mag: layout/pcea_sc.tcl layout/common.tcl spice/pcea_sc.sp
 	mkdir -p build/layout
 	$(MAGIC) layout/pcea_sc.tcl < /dev/null > build/layout/pcea_sc.log 2>&1
 	grep '^CELL' build/layout/pcea_sc.log || (tail -20 build/layout/pcea_sc.log; exit 1)
 
-build/layout/ota_core.mag: layout/ota.tcl spice/ota_core.sp spice/ota_nboost.sp spice/ota_pboost.sp spice/ota_cmfb.sp
+build/layout/ota_core.mag: layout/ota.tcl layout/common.tcl spice/ota_core.sp spice/ota_nboost.sp spice/ota_pboost.sp spice/ota_cmfb.sp
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/ota.tcl < /dev/null > ota.log 2>&1 || (tail -3 ota.log; exit 1)
 	grep '^CELL' build/layout/ota.log
 
-build/layout/stage_core.mag: layout/stage_core.tcl spice/stage_core.sp build/layout/pcea_sc.mag build/layout/ota_core.mag
+build/layout/stage_core.mag: layout/stage_core.tcl layout/common.tcl spice/stage_core.sp build/layout/pcea_sc.mag build/layout/ota_core.mag
 	cd build/layout && $(MAGIC) ../../layout/stage_core.tcl < /dev/null > stage_core.log 2>&1 || (tail -3 stage_core.log; exit 1)
 	grep '^CELL' build/layout/stage_core.log || (tail -20 build/layout/stage_core.log; exit 1)
 

@@ -1,106 +1,176 @@
 Measurements
 ============
 
-Figures here come from the schematic at tt unless a corner is named, and each names the command
-that made it.
+Figures here come from the clean-clone sign-off (``bash .ci/run`` in a fresh clone with an empty
+HOME, which runs ``signoff run signoff/adc.toml`` and ``signoff run signoff/core.toml``) unless a
+section names another command. The stage core (ota_core, ota_nboost, ota_pboost, ota_cmfb and
+pcea_sc, assembled in stage_core) is simulated from its extraction, with each device's fingers
+merged by tools/merge_fingers.tcl; every other block is the schematic. The kit cells come from
+the kit's layout, extracted (``build/kitcells.spice``).
 
 Simulation settings
 -------------------
 
 Every simulation runs at ``reltol=1e-4`` with the KLU solver (``[spice] options`` in
-``signoff/adc.toml``). At the default reltol of 1e-3 the sequencer's gate netlist skipped a
-state and a comparator decision came out wrong, as doc/failures.rst describes. KLU takes about
-30% off a converter run and gives the same digits.
+``signoff/adc.toml``). The converter benches give a step limit of 2 ns, start from the operating
+point with reset held (``benches/held.sp``), set each CMFB control node to VBN from an operating
+point of the bias, release reset at 1.1 us and start the first conversion at 1.26 us. The
+startup bench alone ramps the supplies from 0 V.
 
-Transient accuracy
-------------------
+Where the time went
+-------------------
 
-``make accuracy`` converts one level (code 612) twice, at the configured options and at
-``reltol=1e-5`` with ``trtol=1``, and compares the eleven decisions and every residue, referred to
-the input by its stage gain of 2 to the power of the decision number.
+Before these settings, a run of two conversions of the first cut at tt (8.3 us, of which 3.34 us
+of supply ramp and start-up) took 195 s of CPU with ``tran 0.5n``:
 
 .. list-table::
    :header-rows: 1
 
-   * - Run compared with the tight one
+   * - Item
+     - Share
+   * - time points held at the 0.5 ns cap
+     - 15,379 of 25,815 (60%)
+   * - time points before the first conversion
+     - 9,871 (38%), 78.8 s of the 195 s (40%)
+   * - steps of 10 to 100 ps, at the phase edges and comparator decisions
+     - 8,438 (33%)
+   * - stage_logic in the device count
+     - 228 of 590 analog MOSFETs (39%), beside 13 kit cells of about 180 transistors
+
+Of a present run, 72% of the analysis time is spent evaluating devices, at 4.2 Newton
+iterations a time point, and a quarter of the time points are rejected. The points gather in the
+10 ns after each of the four phase changes of a period, about 200 points each.
+
+One conversion of the first cut at tt, against a run at ``reltol=1e-5`` and ``trtol=1``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - CPU
      - Decisions changed
      - Largest residue change
-     - Time points
-   * - reltol 1e-3, trtol 1
-     - 1
-     - 0.44 LSB
-     - 12668 and 27584
-   * - reltol 1e-4, KLU (the project's setting)
+   * - 0.5 ns cap, reltol 1e-4
+     - 201 s
      - 0
      - 0.0015 LSB
-     - 17797 and 44310
+   * - TMAX 2 ns
+     - 114 s
+     - 0
+     - 0.0025 LSB
+   * - TMAX 5 ns
+     - 109 s
+     - 0
+     - 0.0077 LSB
+   * - TMAX 10 ns
+     - 123 s
+     - 9
+     - 46 LSB
+   * - reltol 5e-4, TMAX 5 ns
+     - 65 s
+     - 1
+     - 0.44 LSB
+   * - reltol 1e-3
+     - 100 s
+     - 1
+     - 0.44 LSB
+   * - gear integration, TMAX 5 ns
+     - 142 s
+     - 0
+     - 0.021 LSB
 
-The first run fails the 0.05 LSB requirement, because the sequencer raised LAST one period early.
-The second meets it.
+The cuts taken are the 2 ns step limit, the start from the operating point, one ripple run a
+corner, a six-cell sequencer in place of thirteen cells, and merged fingers in the extracted
+core (a stage run took 279 s with one device a finger and 125 s merged). Looser tolerances and a
+4 ns limit let a kit flip-flop change state between clock edges (doc/failures.rst), and
+``option bypass`` let the bias settle in a wrong operating point, so neither is used.
+
+Transient accuracy
+------------------
+
+``make accuracy`` (``checks/accuracy.toml``, outside CI) converts one level (code 612) at the
+configured settings and at ``reltol=1e-5``, ``trtol=1`` and a 0.5 ns step limit, and compares
+the eleven decisions and every residue, referred to the input by its stage gain of 2 to the
+power of the decision number. ACCURACY_RESULT
 
 CPU time
 --------
 
-CI runs the stock ngspice 45, and the times below are from that build. The whole ``signoff run``
-in a clean clone (``bash .ci/run``, 8 cores, up to 8 runs at once) took 32 minutes and 218
-CPU-minutes. Each bench's time is the wall time of its run within that sign-off, which is close to its CPU time because no
-more runs than cores were going.
+The clean-clone sign-off ran on a host of 8 cores (AMD EPYC, ``nproc`` 8) in 23 minutes of wall
+time and 172 CPU-minutes, of which 168 went to the benches of ``signoff/adc.toml``. Each bench's
+time is the wall time of its runs within that sign-off, which is close to their CPU time because
+no more runs than cores were going. ``make accuracy`` on the same host, the reference run for
+comparing hosts, took REFERENCE_CPU.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Simulated
-     - Time at tt
+     - Runs
+     - Simulated a run
+     - CPU-minutes
+     - Longest run
      - Budget
-   * - two conversions of the whole converter, timed as soon as its netlist existed, with the
-       faster development build of ngspice at reltol 1e-3
-     - 6.6 us
-     - 39 s
-     -
-   * - the same with the stock build and the final options (``/usr/bin/time``, CPU)
-     - 6.6 us
-     - 183 s
-     -
-   * - conv, each corner
-     - 43.3 us
-     - 16.6 min
-     - 14 min
-   * - ripple, each phase and corner
-     - 43.3 us
-     - 16.5 and 17.1 min
-     - 12 min
-   * - stage, each sample
-     - 4.6 us
-     - 1.7 to 2.1 min
-     - 0.75 min
-   * - power
-     - 10.8 us
-     - 4.3 min
-     - 1 min
+   * - conv
+     - 3
+     - 41.3 us
+     - 41.4
+     - 14.7 min
+     - 30 (10 a corner)
+   * - ripple
+     - 3
+     - 41.3 us
+     - 40.5
+     - 14.9 min
+     - 30 (10 a corner)
+   * - stage
+     - 30
+     - 5.95 us
+     - 66.5
+     - 2.9 min
+     - 45 (1.5 a run)
    * - startup
-     - 8 us
-     - 3.0 min
-     - 1 min
-   * - clockgen, both duties
-     - 2 x 3 us
-     - 1.8 min
-     - 1 min
-   * - ota
-     - ac
+     - 3
+     - 6 us
+     - 8.2
+     - 3.1 min
+     - 1 a run
+   * - power
+     - 1
+     - 8.8 us
+     - 2.7
+     - 2.7 min
+     - 1
+   * - comp
+     - 30
+     - 18 trials of 30 ns
+     - 5.9
      - 0.2 min
-     - 1 min
-   * - boost
+     - 1 a run
+   * - clockgen, and its fault at three corners
+     - 6
+     - 2 x 1.3 us
+     - 5.2
+     - 1.0 min
+     - 1 a run
+   * - ota, boost
+     - 6
      - ac
+     - 0.5
      - 0.1 min
-     - 1 min
+     - 1 a run
+   * - signoff/core.toml (DRC, LVS, extraction, core bench, layout fault)
+     - 
+     - 
+     - 1.5
+     - 
+     - 
 
-Every bench that simulates the whole converter misses its budget: conv by 1.2 times, ripple by
-1.4, stage by 2.8, power by 4.3 and startup by 3. What costs it is the converter itself (590
-MOSFETs and 13 logic cells) at reltol 1e-4, which the accuracy check requires, in the stock
-ngspice. The clockgen bench, loaded by the logic of both stages, misses by 1.8 times. The stage bench was cut from two conversions to one for this reason, and the whole
-sign-off just exceeds the 30 minutes that CI aims at. On a 2-core machine it would take about two
-hours.
+The whole misses the 150 CPU-minutes of the budget by 22, and conv, ripple and stage miss their
+own budgets. What costs it is the converter itself: about 690 MOSFETs at reltol 1e-4, near 22
+CPU-seconds a simulated microsecond, and 30 stage runs of two conversions each for the mismatch
+run. No longer single run than 15 minutes was needed, and the 23 minutes of wall time meet the
+30 on 8 cores; on 2 cores the benches alone would take about 86 minutes.
 
 Transistor count
 ----------------
@@ -111,18 +181,15 @@ Transistor count
    * - Cell
      - MOSFETs
      - Instances in adc
-   * - ota (core 13, NMOS booster 6, PMOS booster 10, CMFB 6)
-     - 35
+   * - stage_core (ota_core 13, ota_nboost 6, ota_pboost 10, ota_cmfb 6, pcea_sc 45)
+     - 80
      - 2
-   * - pcea_sc
-     - 45
+   * - stage_logic
+     - 112
      - 2
    * - comp
      - 24
      - 4
-   * - stage_logic
-     - 114
-     - 2
    * - clockgen
      - 73
      - 1
@@ -136,16 +203,17 @@ Transistor count
      - 0
      - 1
 
-The converter has 590 analog MOSFETs against a budget of 600, and adc_seq has 13 kit cells against
-25. The stage logic is the largest share, 228 of them, because its DAC drives are decoded for
-each capacitor.
+The converter has 586 analog MOSFETs against a budget of 600, and adc_seq has 7 kit cells
+against 25. The extraction of stage_core holds 340 MOSFETs a core, one a finger, with 28
+dummies; merged, it holds the schematic's 80.
 
 Amplifier
 ---------
 
-``signoff sim signoff/adc.toml ota --corner C``, with the OTA loaded by its own feedback network
-and by the next stage's pcea_sc, which has C1 on the outputs as in its first sampling phase, and
-its two comparators. References come from refnet, fed through 50 ohm:
+The ota bench closes the loop of stage 2's OTA, drawn and extracted, through its own pcea_sc in
+configuration b (C2 in feedback through its switch, C1 on the DAC at VCM) and loads it through
+the input multiplexer with stage 1's bus, comparators and C2, as in configuration b. References
+come from refnet through 50 ohm. tau_ns is 1/(2 pi fc) of the loop crossing.
 
 .. list-table::
    :header-rows: 1
@@ -155,62 +223,139 @@ its two comparators. References come from refnet, fed through 50 ohm:
      - Unity-gain frequency
      - Phase margin
      - CM phase margin
+     - Predicted time constant
+     - Booster margin (worst loop)
    * - tt
-     - 94.8 dB
-     - 64.0 MHz
-     - 89.1 deg
-     - 88.5 deg
+     - 92.4 dB
+     - 93.0 MHz
+     - 86.4 deg
+     - 91.2 deg
+     - 4.27 ns
+     - 77.1 deg
    * - ss_cold
-     - 98.4 dB
-     - 55.8 MHz
-     - 91.4 deg
-     - 91.3 deg
+     - 97.2 dB
+     - 99.3 MHz
+     - 90.8 deg
+     - 97.2 deg
+     - 4.33 ns
+     - 77.3 deg
    * - ff_hot
-     - 87.6 dB
-     - 78.1 MHz
-     - 88.4 deg
-     - 87.8 deg
+     - 84.0 dB
+     - 105.4 MHz
+     - 85.1 deg
+     - 90.2 deg
+     - 3.89 ns
+     - 77.1 deg
 
-Each OTA draws about 186 uA at tt, and the bias block 41 uA.
+The PMOS booster's differential loop is the worst of the four booster loops at every corner; it
+crosses at 43 MHz at tt, above the main loop's 37 MHz. With no bus load at all, as stage 2 runs
+in P2 and P3 of period 0 and P3 of period 5, the loop keeps 81.7 degrees at ff_hot (one AC run of
+the ota bench with the multiplexer's stage-2 inputs left open).
 
-Clock phases
-------------
+The core bench (``signoff/core.toml``) breaks the same loop between the drawn leaves, with
+feedback and load from drawn pcea_sc cells, and gives 86.4, 90.9 and 85.1 degrees at tt,
+ss_cold and ff_hot (row core_phase_margin).
 
-``signoff sim signoff/adc.toml clockgen --corner tt``, loaded by both stages' switch logic, the
-input multiplexer, the sequencer and the four comparators:
+Stage
+-----
+
+The stage bench converts the centres of codes 114 and 973 at 45% duty, fits stage 2 on eight
+points and stage 1 on ten, and prints the worse gain error and rms residual of the two, and
+the settling time constant of each configuration from the transient. Ranges over the 10
+mismatch samples:
 
 .. list-table::
    :header-rows: 1
 
-   * - Duty
-     - d
-     - P1
-     - P2
-     - P3
-     - P4
-     - Smallest gap
-   * - 45%
-     - 59.8 ns
-     - 57.0 ns
-     - 124.9 ns
-     - 57.3 ns
-     - 166.4 ns
-     - 2.78 ns
-   * - 55%
-     - 59.8 ns
-     - 57.0 ns
-     - 166.5 ns
-     - 57.3 ns
-     - 124.7 ns
-     - 2.78 ns
+   * - Corner
+     - Stage 1 gain error
+     - Stage 2 gain error
+     - RMS residual, stage 1 and 2
+     - Stage 2 tau a and b
+     - Stage 1 tau a and b
+   * - tt
+     - +0.033 to +0.046%
+     - +0.015 to +0.017%
+     - 0.031 to 0.048, 0.003 to 0.006 mV
+     - 4.9 to 5.9, 3.4 to 4.2 ns
+     - 3.9 to 4.8, 2.6 to 3.1 ns
+   * - ss_cold
+     - +0.018 to +0.058%
+     - +0.011 to +0.037%
+     - 0.034 to 0.142, 0.006 to 0.124 mV
+     - 5.5 to 7.8, 4.1 to 5.3 ns
+     - 4.8 to 6.4, 3.6 to 4.4 ns
+   * - ff_hot
+     - +0.022 to +0.038%
+     - +0.007 to +0.012%
+     - 0.028 to 0.062, 0.001 to 0.008 mV
+     - 4.2 to 4.9, 3.1 to 3.6 ns
+     - 3.5 to 3.9, 2.1 to 2.4 ns
 
-d is 74.4 ns at ss_cold and 47.8 ns at ff_hot, where the smallest gap is 2.02 ns.
+The worst residue gain error is 0.058% (ss_cold, sample 5). The OTA bench's predicted time
+constant, 4.27 ns at tt, lies within 10% of stage 2's configuration b in the transient (3.4 to
+4.2 ns over the samples); stage 2's configuration a drives C1 and C2 of stage 1 and is slower.
+
+Stage 2, the stage the bench is built around, spreads by 0.003% at tt over the samples. Stage 1
+spreads by 0.014% at tt and by 0.040% at ss_cold, and its per-point errors show where: against a
+gain of exactly 2, the first point of each conversion, which stage 1 takes from the input at the
+end of tracking, is off by +0.13 to +0.33 mV at the 0.54 V input and by 0 to -0.12 mV at -0.47 V
+in every sample and corner, while its other points lie within 0.1 mV. The best and worst
+samples at tt (8 and 9) differ mostly in that point (+0.21 against +0.28 mV) and in the points
+whose inputs mismatch moves between bands. The cause of the error on the input sample is not
+found yet.
+
+Comparators
+-----------
+
+The comp bench bisects each threshold with a static differential input on the bus, the stage's
+C1 and C2 tracking it through a 2 kohm source, thresholds from refnet and the latch clock from
+the clock generator. Without mismatch both trip points sit 3.9 mV outside their thresholds at
+every corner. Across the 10 mismatch samples the worst error is 25.8, 27.3 and 25.8 mV at tt,
+ss_cold and ff_hot (sigma about 10 mV), against the 60 mV of row comp_threshold. In the
+converter, where the previous stage's output drifts open loop after its feedback switches open,
+stage 1 decided at -0.092 V and +0.115 V in one sample at ff_hot, 58 and 35 mV from its
+thresholds.
+
+Clock phases
+------------
+
+``clockgen`` bench, loaded by both stages' switch logic with the drawn pcea_sc and the CMFB
+switches they drive, the input multiplexer, the sequencer and the four comparators, at 45% and
+55% duty. The gap is the smallest time between one switch opening and another closing, among the
+phases and the switch gates that must never be closed together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - d
+     - Smallest gap
+     - Latch after the last switch
+     - P4 edge at the sequencer (20 to 80%)
+   * - tt
+     - 59.7 ns
+     - 3.65 ns
+     - 0.77 ns
+     - 0.76 ns
+   * - ss_cold
+     - 74.2 ns
+     - 4.74 ns
+     - 1.22 ns
+     - 0.92 ns
+   * - ff_hot
+     - 47.8 ns
+     - 2.61 ns
+     - 0.52 ns
+     - 0.64 ns
+
+The kit characterises its flip-flops for clock edges up to 1.5 ns.
 
 Power
 -----
 
-``signoff sim signoff/adc.toml power --corner tt`` gives 0.68 mW from VDDA and VDDD over three
-conversions at 400 kS/s, with the references excluded.
+The power bench gives 1.62 mW from VDDA and VDDD over three conversions at 400 kS/s at tt, with
+the references excluded.
 
 Crossings
 ---------

@@ -3,8 +3,9 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set out [file join $root build layout]
 file mkdir $out
+source [file join $root layout common.tcl]
 
-# boxes and vias, in um on the 5 nm grid
+# boxes and vias of these cells, in um on the 5 nm grid
 
 proc ongrid {v} {
     format %.3f [expr {round($v * 200) / 200.0}]
@@ -401,18 +402,7 @@ proc finish {name} {
     flatten $name
     load $name
     set line [exec grep -m1 "^.subckt $name " [file join $::root spice $name.sp]]
-    set index 1
-    foreach port [lrange $line 2 end] {
-        set found [lsearch -all -inline -index 0 $placed $port]
-        if {$found eq ""} {error "$name: no pin for $port"}
-        foreach item $found {
-            lassign $item net layer x0 y0 x1 y1
-            at $x0 $y0 $x1 $y1
-            label $port c $layer
-            port make $index
-        }
-        incr index
-    }
+    label_ports $name [lrange $line 2 end] $placed
     select top cell
     lassign [select bbox] x0 y0 x1 y1
     select clear

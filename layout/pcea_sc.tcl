@@ -5,21 +5,9 @@ set out [file join $root build layout]
 file mkdir $out
 set started [tcl::clock::milliseconds]
 
-# geometry helpers, in um on the 5 nm grid
+source [file join $root layout common.tcl]
 
-proc g5 {v} {
-    format %.3f [expr {round($v * 200) / 200.0}]
-}
-
-proc at {x0 y0 x1 y1} {
-    box values [g5 [expr {min($x0, $x1)}]]um [g5 [expr {min($y0, $y1)}]]um \
-        [g5 [expr {max($x0, $x1)}]]um [g5 [expr {max($y0, $y1)}]]um
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    at $x0 $y0 $x1 $y1
-    paint $layer
-}
+# more geometry helpers
 
 proc hwire {layer y width x0 x1} {
     rect $layer $x0 [expr {$y - $width / 2.0}] $x1 [expr {$y + $width / 2.0}]
@@ -29,13 +17,7 @@ proc vwire {layer x width y0 y1} {
     rect $layer [expr {$x - $width / 2.0}] $y0 [expr {$x + $width / 2.0}] $y1
 }
 
-proc square {x y half} {
-    at [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} {square $x $y 0.13; sky130::via1_draw}
 proc via2 {x y} {square $x $y 0.14; sky130::via2_draw}
-proc via3 {x y} {square $x $y 0.16; sky130::via3_draw}
 
 # via 1 on a diffusion strip, whose neighbour leaves no room for the kit's sideways metal 1
 proc strip_via {x y} {
@@ -650,18 +632,7 @@ pin VSS m1 $left_x $vss_y0 [expr {$left_x + 0.5}] [expr {$row_y + 0.115}]
 flatten pcea_sc
 load pcea_sc
 cellname delete pcea_sc_h
-set index 1
-foreach port [ports [file join $root spice pcea_sc.sp] pcea_sc] {
-    set found [lsearch -all -inline -index 0 $pins $port]
-    if {$found eq ""} {error "pcea_sc: no pin for $port"}
-    foreach item $found {
-        lassign $item net layer x0 y0 x1 y1
-        at $x0 $y0 $x1 $y1
-        label $port c $layer
-        port make $index
-    }
-    incr index
-}
+label_ports pcea_sc [ports [file join $root spice pcea_sc.sp] pcea_sc] $pins
 foreach {net layer x0 y0 x1 y1} $labels {
     at $x0 $y0 $x1 $y1
     label $net c $layer

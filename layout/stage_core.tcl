@@ -5,28 +5,8 @@ set out [file join $root build layout]
 set started [tcl::clock::milliseconds]
 addpath $out
 
-# geometry helpers, in um on the 5 nm grid
+source [file join $root layout common.tcl]
 
-proc g5 {v} {
-    format %.3f [expr {round($v * 200) / 200.0}]
-}
-
-proc at {x0 y0 x1 y1} {
-    box values [g5 [expr {min($x0, $x1)}]]um [g5 [expr {min($y0, $y1)}]]um \
-        [g5 [expr {max($x0, $x1)}]]um [g5 [expr {max($y0, $y1)}]]um
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    at $x0 $y0 $x1 $y1
-    paint $layer
-}
-
-proc square {x y half} {
-    at [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} {square $x $y 0.13; sky130::via1_draw}
-proc via3 {x y} {square $x $y 0.16; sky130::via3_draw}
 
 # a run of wire between two points on one axis, 0.4 um wide unless told
 proc run {layer x0 y0 x1 y1 {width 0.4}} {
@@ -393,18 +373,7 @@ while {[gets $channel line] >= 0} {
     }
 }
 close $channel
-set index 1
-foreach port $words {
-    set found [lsearch -all -inline -index 0 $ports $port]
-    if {$found eq ""} {error "stage_core: no pin for $port"}
-    foreach item $found {
-        lassign $item net layer x0 y0 x1 y1
-        at $x0 $y0 $x1 $y1
-        label $port c $layer
-        port make $index
-    }
-    incr index
-}
+label_ports stage_core $words $ports
 
 select top cell
 lassign [select bbox] bx0 by0 bx1 by1

@@ -19,63 +19,73 @@ one to sample and five to resolve 11 redundant decisions.
    stage decisions ──► D1H D1L D2H D2L
 ```
 
-This is the first transistor cut: every block is a schematic, the whole converter converts at all
-three corners, and the parts listed under Status are not built yet.
+This is the second cut: every block is transistors, the stage core (OTA, CMFB, switches and
+capacitor array) is drawn in Magic Tcl and simulated from its extraction, the whole converter
+converts at all three corners, and the parts listed under Status are not built yet.
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with junction areas and estimated
-wire loads, no layout), simulated in ngspice by `signoff run signoff/adc.toml` in a clean clone
-(`bash .ci/run`), which ends with SIGNOFF OPEN. Only a last line of SIGNOFF PASS means signed off.
+Every figure below is from one `signoff run signoff/adc.toml` and `signoff run signoff/core.toml`
+in a clean clone (`bash .ci/run`), which end with SIGNOFF OPEN and SIGNOFF PASS. Only a last line
+of SIGNOFF PASS means signed off. The stage core is simulated from its extraction (marked
+extracted); the clock generator, comparators, stage logic, bias, reference network, input
+multiplexer and sequencer are schematics, with junction areas and estimated wire loads (marked
+schematic).
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| conv_typical, conv_corners: worst level after the endpoint fit | 1 LSB tt, 2 LSB corners | 0 LSB | 0 LSB | 0 LSB |
-| conv_offset, conv_gain (project rows) | ±2 LSB, ±0.5% | 0, 0 | 0, 0 | 0, 0 |
-| ripple_spread at ripple phases 0 and 45 degrees | 2 LSB | 0, 0 | 0, 0 | 0, 0 |
-| power at 400 kS/s, references excluded | 3.2 mW | 0.68 mW | | |
-| residue_gain, stage bench, 10 mismatch samples | 0.1% | 0.048 to 0.178% | 0.002 to 0.159% | 0.080 to 0.220% |
-| ota_gain | 80 dB | 94.8 dB | 98.4 dB | 87.6 dB |
-| ota_phase_margin | 60° | 89.1° | 91.4° | 88.4° |
-| cmfb_phase_margin | 45° | 88.5° | 91.3° | 87.8° |
-| booster_phase_margin | 45° | 73.4° | 73.8° | 73.0° |
-| bias_startup (worse of a 1 µs ramp and a start from zero current) | 10 µs | 2.0 µs | 3.0 µs | 1.8 µs |
-| cmfb_startup | 10 µs | 1.9 µs | 2.7 µs | 2.1 µs |
-| clockgen_delay, d at 45% and 55% duty (project row) | 45 to 80 ns | 59.8 ns | 74.4 ns | 47.8 ns |
-| clockgen_gap, smallest non-overlap gap (project row) | 2 ns | 2.78 ns | 4.18 ns | 2.02 ns |
+| Row | Limit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|
+| conv_typical, conv_corners: worst level after the endpoint fit | 1 LSB tt, 2 LSB corners | 0 LSB | 0 LSB | 0 LSB | extracted core |
+| conv_offset, conv_gain (project rows) | ±2 LSB, ±0.5% | 0, 0 | 0, 0 | 0, 0 | extracted core |
+| ripple_spread, phase stepped by 45° after the eighth conversion | 2 LSB | 0 | 0 | 0 | extracted core |
+| power at 400 kS/s, references excluded | 3.2 mW | 1.62 mW | | | extracted core |
+| residue_gain, stage bench, 10 mismatch samples | 0.1% | 0.033 to 0.046% | 0.018 to 0.058% | 0.022 to 0.038% | extracted core |
+| residue_fit, rms fit residual (project row, pending) | 0.04 mV | 0.031 to 0.048 mV | 0.034 to 0.142 mV | 0.028 to 0.062 mV | extracted core |
+| ota_gain | 80 dB | 92.4 dB | 97.2 dB | 84.0 dB | extracted leaves |
+| ota_phase_margin | 60° | 86.4° | 90.8° | 85.1° | extracted leaves |
+| cmfb_phase_margin | 45° | 91.2° | 97.2° | 90.2° | extracted leaves |
+| booster_phase_margin | 45° | 77.1° | 77.3° | 77.1° | extracted leaves |
+| core_phase_margin (signoff/core.toml) | 60° | 86.4° | 90.9° | 85.1° | extracted leaves |
+| bias_startup (worse of a 1 µs ramp and a start from zero current) | 10 µs | 2.1 µs | 3.4 µs | 2.0 µs | extracted core |
+| cmfb_startup | 10 µs | 2.3 µs | 3.1 µs | 2.3 µs | extracted core |
+| clockgen_delay, d at 45% and 55% duty (project row) | 45 to 80 ns | 59.7 ns | 74.2 ns | 47.8 ns | schematic, extracted loads |
+| clockgen_gap, smallest gap at the phases and switch gates (project row) | 2 ns | 3.65 ns | 4.74 ns | 2.61 ns | schematic, extracted loads |
+| comp_threshold, worst trip-point error, 10 mismatch samples (project row) | 60 mV | 25.8 mV | 27.3 mV | 25.8 mV | schematic |
 
 The 16 conversion levels sit at the centres of codes 9 + 67 i, so an error under half an LSB does
-not move a code, and 0 LSB means that every level converted to its own code. The residue gain row
-is not met (see Status). The model, logic and flow rows have no bench yet. The three OTA rows
-were rerun with `signoff sim signoff/adc.toml ota --corner C` after the bench took its
-references from refnet, which moved only the CMFB margin.
+not move a code, and 0 LSB means that every level converted to its own code. The model, logic
+and flow rows have no bench yet. The drawn cells pass DRC and LVS in signoff/core.toml, and
+stage_core is 201.8 x 155.3 µm. doc/measurements.rst gives the CPU time of every bench, the
+settling time constants, the comparators and clock phases, the crossings of supply, temperature
+and passives, and the transient accuracy check.
 
-The OTA's unity-gain frequency, loaded by the next stage's pcea_sc and comparators, is 64.0 MHz
-at tt, 55.8 MHz at ss_cold and 78.1 MHz at ff_hot (`signoff sim signoff/adc.toml ota --corner C`).
-doc/measurements.rst gives the CPU time of every bench, the transistor count, the transient
-accuracy check and the phase lengths.
+![stage core](layout/stage_core.png)
 
 ## Use
 
-    make          # builds the sequencer netlist and converts the 16 levels at tt
-    make test     # tcltest suite of the measurement scripts, then signoff run signoff/adc.toml
+    make          # builds the sequencer netlist, the layouts and their extraction, and converts the 16 levels at tt
+    make test     # tcltest suites, then signoff run signoff/adc.toml and signoff/core.toml
 
-`make sim BENCH=ota CORNER=ss_cold` runs one bench at one corner, and `make accuracy` repeats one
-conversion at a tenth of the configured reltol. The tools needed are ngspice (45), Yosys with
-read_slang, Tcl 8.6 with tcllib, Icarus Verilog, the sky130A kit under `$PDK_ROOT`, and `signoff`,
-the sign-off command. `.ci/run` installs what is missing from Debian and runs `make test`.
+`make sim BENCH=ota CORNER=ss_cold` runs one bench at one corner, `make layout` draws the stage
+core into build/layout, `make extracted` extracts it and merges each device's fingers into
+build/merged, `make accuracy` repeats one conversion at reltol 1e-5, and `make crossings` runs
+the shortest benches at the crossings of supply, temperature and passives (outside CI). The
+tools needed are ngspice (45), Yosys with read_slang, Tcl 8.6 with tcllib, Icarus Verilog, Magic,
+Netgen, KLayout, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command.
+`.ci/run` installs what is missing from Debian and runs `make test`.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| spice/ | one block a file: ota (with its core, boosters and CMFB), bias, pcea_sc, comp, stage_logic, clockgen, refnet, inmux; the levels above, stage and adc; adc_seq, generated |
+| spice/ | one block a file: ota_core, ota_nboost, ota_pboost, ota_cmfb, pcea_sc, bias, comp, stage_logic, clockgen, refnet, inmux; the levels above, ota, stage_core, stage and adc; adc_seq, generated |
+| layout/ | Magic Tcl scripts that draw pcea_sc, the OTA leaves and stage_core from the kit's device generators, and the script of the picture |
 | rtl/adc_seq.sv | the conversion sequencer (SOC, LAST) |
 | synth/ | Yosys script onto sky130_fd_sc_hd and the Tcl writer of spice/adc_seq.sp in the kit's port order |
-| benches/ | ngspice decks, one for each transistor row, with harness.sp and record.sp shared by the converter benches |
-| tools/ | Tcl measurement scripts: code errors (codes.tcl, conv_bench.tcl), code spread (ripple_post.tcl), residue gain (residue.tcl) |
+| benches/ | ngspice decks, one for each row, with harness.sp, held.sp and record.sp shared by the converter benches |
+| tools/ | Tcl scripts: code errors (codes.tcl, conv_bench.tcl), code spread (ripple_post.tcl), residue fit (residue.tcl), finger merging of extracted netlists (merge_fingers.tcl) |
 | tests/ | tcltest suites, their cases in tests/cases/ and planted faults in tests/faults/ |
-| signoff/ | adc.toml, the locked adc.limits.toml, and pending, the list of everything not met or not built |
+| signoff/ | adc.toml and core.toml, the locked adc.limits.toml and core.limits.toml, and pending, the list of everything not met or not built |
+| crossings/, checks/ | configurations outside CI: the crossings, and the transient accuracy check |
 | doc/ | design review table, design failures, measurements |
 
 ## Signals
@@ -97,8 +107,9 @@ rising edges of periods 1 to 5.
 
 ## Status
 
-signoff/pending lists what is open, and CI prints it. The residue gain row misses its limit at
-every corner, because configuration b has only d − 3 ns to settle a step that the plan took to be
-small (doc/failures.rst). The real-number model, the conversion control with RSD correction and
-its OpenROAD flow, the layout of the stage core, the remaining planted faults and the datasheet
-are not built yet.
+signoff/pending lists what is open, and CI prints it. The rms residual of the residue fit misses
+its 0.04 mV project row, most at ss_cold, because stage 1's input sample and some points at
+ss_cold sit off the fitted line for reasons not found yet (doc/failures.rst). The whole
+sign-off takes 172 CPU-minutes against the 150 of its budget (doc/measurements.rst). The
+real-number model, the conversion control with RSD correction and its OpenROAD flow, the
+planted faults of the model and the logic, and the datasheet are not built yet.
