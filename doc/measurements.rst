@@ -91,7 +91,9 @@ Transient accuracy
 ``make accuracy`` (``checks/accuracy.toml``, outside CI) converts one level (code 612) at the
 configured settings and at ``reltol=1e-5``, ``trtol=1`` and a 0.5 ns step limit, and compares
 the eleven decisions and every residue, referred to the input by its stage gain of 2 to the
-power of the decision number. ACCURACY_RESULT
+power of the decision number. On the final design at tt it changed no decision and no
+residue by more than 0.001 LSB, against the 0.05 LSB allowed; the configured run took 7,497 time
+points and the tight one 31,962.
 
 CPU time
 --------
@@ -100,7 +102,7 @@ The clean-clone sign-off ran on a host of 8 cores (AMD EPYC, ``nproc`` 8) in 23 
 time and 172 CPU-minutes, of which 168 went to the benches of ``signoff/adc.toml``. Each bench's
 time is the wall time of its runs within that sign-off, which is close to their CPU time because
 no more runs than cores were going. ``make accuracy`` on the same host, the reference run for
-comparing hosts, took REFERENCE_CPU.
+comparing hosts, took 5.7 CPU-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -402,10 +404,12 @@ startup, clockgen and stage benches once at each corner, without mismatch, again
 limits. The residue gain row is judged at nominal here and not across the mismatch run. Results
 are left in ``build/signoff/crossings``.
 
-The figures below are from one ``make crossings`` on the schematic. It ended SIGNOFF FAIL,
-because the stage bench gave no figure at any corner. Every other row was met at all four. The
-run took 15.3 minutes and 39 CPU-minutes with three simulations at once, on a machine shared
-with other jobs.
+The figures below are from one ``make crossings`` on the schematic of the final design, at
+commit c4a2549 with the stage bench reading the capacitors inside stage_core. It ended SIGNOFF
+PASS crossings: all nine rows were met at all four crossings. The run took 9.8 minutes and 25.3
+CPU-minutes with three simulations at once. At every crossing the stage bench reached its
+operating point only through ngspice's transient fallback, which the run reports as a note; the
+residue figures come from the transient that follows.
 
 Amplifier
 ~~~~~~~~~
@@ -423,33 +427,33 @@ differential loop crossing predicts.
      - CM phase margin
      - Time constant
    * - ss_hot_lowv
-     - 88.6 dB
-     - 85.4 MHz
-     - 90.0 deg
-     - 92.9 deg
-     - 4.54 ns
+     - 86.0 dB
+     - 103.0 MHz
+     - 87.7 deg
+     - 94.1 deg
+     - 4.10 ns
    * - ff_hot_lowv
-     - 88.6 dB
-     - 71.7 MHz
-     - 88.2 deg
-     - 90.5 deg
-     - 5.24 ns
+     - 85.2 dB
+     - 83.5 MHz
+     - 85.9 deg
+     - 91.4 deg
+     - 4.77 ns
    * - ss_hot_lowv_rclow
-     - 87.1 dB
-     - 107.0 MHz
-     - 89.5 deg
-     - 92.6 deg
-     - 3.76 ns
+     - 84.6 dB
+     - 128.2 MHz
+     - 87.0 deg
+     - 93.8 deg
+     - 3.45 ns
    * - ff_cold_highv_rchigh
-     - 96.9 dB
-     - 62.9 MHz
-     - 87.6 deg
-     - 88.7 deg
-     - 5.63 ns
+     - 95.1 dB
+     - 74.7 MHz
+     - 85.8 deg
+     - 89.6 deg
+     - 5.05 ns
 
-The time constant tracks d (clock phases below). d is 12.3 time constants at ff_hot_lowv and
-ss_hot_lowv_rclow and 13.4 at ff_cold_highv_rchigh. The lowest gain, 87.1 dB at
-ss_hot_lowv_rclow, is 0.5 dB under that at ff_hot.
+The time constant tracks d (clock phases below): d is 13.4 time constants at ff_hot_lowv and
+ss_hot_lowv_rclow, 14.8 at ss_hot_lowv and 14.9 at ff_cold_highv_rchigh. The lowest gain, 84.6
+dB at ss_hot_lowv_rclow, is 4.6 dB above the 80 dB limit.
 
 Booster loops
 ~~~~~~~~~~~~~
@@ -466,28 +470,28 @@ in differential and common mode. The row takes the worst of the four.
      - PMOS differential
      - PMOS common mode
    * - ss_hot_lowv
-     - 82.9 deg
-     - 88.8 deg
-     - 74.1 deg
-     - 83.9 deg
+     - 83.8 deg
+     - 90.6 deg
+     - 76.0 deg
+     - 85.0 deg
    * - ff_hot_lowv
-     - 82.5 deg
-     - 90.1 deg
-     - 77.3 deg
-     - 84.6 deg
-   * - ss_hot_lowv_rclow
-     - 81.9 deg
-     - 88.3 deg
-     - 71.9 deg
      - 83.0 deg
+     - 91.6 deg
+     - 78.6 deg
+     - 85.3 deg
+   * - ss_hot_lowv_rclow
+     - 83.2 deg
+     - 90.4 deg
+     - 74.5 deg
+     - 84.4 deg
    * - ff_cold_highv_rchigh
-     - 81.2 deg
-     - 90.5 deg
-     - 79.5 deg
-     - 84.9 deg
+     - 82.0 deg
+     - 91.6 deg
+     - 80.3 deg
+     - 85.5 deg
 
 The PMOS booster's differential loop is the worst at every crossing. At ss_hot_lowv_rclow it
-crosses at 77.9 MHz, against 36.7 MHz at ff_cold_highv_rchigh.
+crosses at 60.1 MHz, against 29.9 MHz at ff_cold_highv_rchigh.
 
 Start-up
 ~~~~~~~~
@@ -501,19 +505,19 @@ The startup bench, with the supplies ramped from 0 V in 1 us and the clock runni
      - Bias settled
      - Output common modes settled
    * - ss_hot_lowv
-     - 2.07 us
-     - 1.88 us
+     - 2.16 us
+     - 2.30 us
    * - ff_hot_lowv
-     - 2.06 us
-     - 1.88 us
+     - 2.12 us
+     - 2.30 us
    * - ss_hot_lowv_rclow
-     - 2.05 us
+     - 2.13 us
      - 2.30 us
    * - ff_cold_highv_rchigh
-     - 1.68 us
+     - 1.89 us
      - 1.88 us
 
-Every crossing settles within the 3 us after which the converter benches start.
+Every crossing settles within 2.3 us, against the 10 us limit.
 
 Clock phases
 ~~~~~~~~~~~~
@@ -532,34 +536,45 @@ phase gap and the gap between switches that must not close together.
    * - ss_hot_lowv
      - 60.6 ns
      - 60.6 ns
-     - 3.09 ns
-     - 3.09 ns
+     - 3.36 ns
+     - 3.36 ns
    * - ff_hot_lowv
-     - 64.3 ns
-     - 64.2 ns
-     - 3.11 ns
-     - 3.11 ns
+     - 64.1 ns
+     - 64.1 ns
+     - 3.56 ns
+     - 3.56 ns
    * - ss_hot_lowv_rclow
      - 46.2 ns
-     - 46.2 ns
-     - 2.23 ns
-     - 2.23 ns
+     - 46.3 ns
+     - 2.28 ns
+     - 2.28 ns
    * - ff_cold_highv_rchigh
-     - 75.5 ns
-     - 75.5 ns
-     - 2.56 ns
-     - 2.56 ns
+     - 75.4 ns
+     - 75.4 ns
+     - 2.55 ns
+     - 2.55 ns
 
-d spans 46.2 to 75.5 ns over the crossings, against 47.8 to 74.4 ns at the sign-off corners.
-ss_hot_lowv_rclow leaves 1.2 ns above the 45 ns floor and 0.23 ns above the 2 ns gap, and
-ff_cold_highv_rchigh 4.5 ns below the 80 ns ceiling.
+d spans 46.2 to 75.4 ns over the crossings. ss_hot_lowv_rclow leaves 1.2 ns above the 45 ns
+floor and 0.28 ns above the 2 ns gap, and ff_cold_highv_rchigh 4.6 ns below the 80 ns ceiling.
 
 Stage
 ~~~~~
 
-The stage bench gave no figure at any crossing, so residue_gain is not measured here. The bench
-reads the capacitor voltages at ``xadc.xs1.xsc`` and ``xadc.xs2.xsc``, but since the capacitors
-moved into stage_core these nodes are ``xadc.xs1.xcore.xsc`` and ``xadc.xs2.xcore.xsc``. ngspice
-stops at the first expression that uses them, which voids the run. The bench needs ``xcore.``
-inserted in those 16 node paths, in its ``save`` list and in the four ``let`` lines, before the
-crossings can judge the residue.
+The stage bench, without mismatch, gives the larger residue gain error of the two stages.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Residue gain error
+   * - ss_hot_lowv
+     - 0.034 %
+   * - ff_hot_lowv
+     - 0.036 %
+   * - ss_hot_lowv_rclow
+     - 0.038 %
+   * - ff_cold_highv_rchigh
+     - 0.020 %
+
+All four are within the 0.1 % limit and within the 0.018 to 0.058 % that the sign-off corners
+give across their mismatch samples.
