@@ -116,8 +116,21 @@ Stage points scatter about the fit (open)
    and up to 0.3 mV at ss_cold, against 0.01 mV in the schematic with the first OTA. The schematic
    with the present OTA leaves up to 0.09 mV at ss_cold. The first conversion's points start
    0.1 to 0.3 mV off at ss_cold when the CMFB control nodes start from a fixed 0.7 V, and they
-   now start at VBN from an operating point of the bias, which removed part of it. The rest has
-   no cause found yet, and the row residue_fit is pending.
+   now start at VBN from an operating point of the bias, which removed part of it.
+
+   A third run repeated one ff_hot sample of the stage bench with stage 1's switch drives, bus
+   and summing plates saved. The scatter that is left sits in the first point of each
+   conversion, the one stage 1 takes from the input. Without those two points the other eight
+   fit to 0.001 to 0.009 mV rms in all ten ff_hot samples, against 0.028 to 0.062 mV with them,
+   and a separate offset for the two points still leaves 0.018 to 0.032 mV. When both summing
+   plates open together at the end of tracking, their switches pull the input bus down by 0.4 mV,
+   and the bus is still 0.15 mV short of the input when the capacitors are read 0.75 ns later,
+   because it recovers through the 100 ohm source and the input multiplexer. On the other points
+   the stage-2 OTA holds the bus within 0.05 mV. While the summing plate floats, a moving driven
+   plate changes the voltage across the capacitor through the plate's parasitic without changing
+   its charge, so the read voltage of the first point is not exactly its charge. No charge is lost
+   in the hold of period 0. The row residue_fit stays pending with its best figure, 0.142 mV at
+   ss_cold, until the first point is read at a settled bus or its bus is made stiffer.
 
 Extracted fingers tripled the device count
    Magic extracts every finger as a device, so the drawn stage core had 272 MOSFETs against 80

@@ -304,8 +304,11 @@ gain of exactly 2, the first point of each conversion, which stage 1 takes from 
 end of tracking, is off by +0.13 to +0.33 mV at the 0.54 V input and by 0 to -0.12 mV at -0.47 V
 in every sample and corner, while its other points lie within 0.1 mV. The best and worst
 samples at tt (8 and 9) differ mostly in that point (+0.21 against +0.28 mV) and in the points
-whose inputs mismatch moves between bands. The cause of the error on the input sample is not
-found yet.
+whose inputs mismatch moves between bands. A probe run of one ff_hot sample (doc/failures.rst,
+"Stage points scatter about the fit") traced the error on the input sample to the input bus,
+which the summing-plate switches pull down by 0.4 mV as they open and which is still 0.15 mV
+short when the capacitors are read; without the two input points the other eight fit to 0.001
+to 0.009 mV rms in all ten ff_hot samples.
 
 Comparators
 -----------
