@@ -3,7 +3,7 @@ KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 CONFIG := signoff/adc.toml
 CORNER ?= tt
 
-.PHONY: all conv sim accuracy test unit signoff crossings records layout extracted clean
+.PHONY: all conv sim accuracy logic flow test unit signoff crossings records layout extracted clean
 
 all: conv
 
@@ -26,6 +26,15 @@ sim: spice/adc_seq.sp extracted
 accuracy: spice/adc_seq.sp extracted
 	-signoff sim checks/accuracy.toml accuracy --corner tt
 	grep -E '^(note|residue_change_lsb|digits_changed)' build/signoff/accuracy.sim.accuracy/spec/accuracy/tt/run.log
+
+# the conversion control in Icarus around the model, and its reset test; signoff sim reads the
+# [spice] includes even for a bench without corners, hence the kit cells
+logic: build/kitcells.spice
+	signoff sim $(CONFIG) logic
+
+# the conversion control through the stock OpenROAD flow, results in build/flow
+flow: build/kitcells.spice
+	signoff sim $(CONFIG) flow
 
 records:
 	tclsh tests/cases/make_records.tcl
