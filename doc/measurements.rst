@@ -11,8 +11,8 @@ the kit's layout, extracted (``build/kitcells.spice``).
 Simulation settings
 -------------------
 
-Every simulation runs at ``reltol=1e-4`` with the KLU solver (``[spice] options`` in
-``signoff/adc.toml``). The converter benches give a step limit of 2 ns, start from the operating
+Every simulation runs at ``reltol=1e-4`` and ``trtol=14`` with the KLU solver (``[spice]
+options`` in ``signoff/adc.toml``). The converter benches give a step limit of 2 ns, start from the operating
 point with reset held (``benches/held.sp``), set each CMFB control node to VBN from an operating
 point of the bias, release reset at 1.1 us and start the first conversion at 1.26 us. The
 startup bench alone ramps the supplies from 0 V.
@@ -91,9 +91,13 @@ Transient accuracy
 ``make accuracy`` (``checks/accuracy.toml``, outside CI) converts one level (code 612) at the
 configured settings and at ``reltol=1e-5``, ``trtol=1`` and a 0.5 ns step limit, and compares
 the eleven decisions and every residue, referred to the input by its stage gain of 2 to the
-power of the decision number. On the final design at tt it changed no decision and no
-residue by more than 0.001 LSB, against the 0.05 LSB allowed; the configured run took 7,497 time
-points and the tight one 31,962.
+power of the decision number. On the final design at tt, with ngspice's default ``trtol`` of 7,
+it changed no decision and no residue by more than 0.001 LSB, against the 0.05 LSB allowed; the
+configured run took 7,497 time points and the tight one 31,962. With ``trtol=14`` it changed no
+decision and no residue by more than 0.0013 LSB, and the configured run took 5,833 time points.
+On one stage-bench run at tt, ``trtol=14`` cut the CPU time from 118 s to 101 s and moved the
+gain error by 0.0001% and the rms residual by 0.0006 mV; ``trtol=28`` left too few points in a
+phase for the settling fit.
 
 CPU time
 --------
