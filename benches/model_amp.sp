@@ -48,6 +48,8 @@ xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.75
 .control
 set num_threads=1
 
+* Every node is kept, because a save list also drops the vectors of the noise analysis.
+
 * KLU stops the noise analysis, so the sparse solver is set before the operating point
 option sparse
 op
@@ -69,6 +71,8 @@ let density_100meg = onoise_spectrum[100]
 echo "record noise density $&density_10k $&density_1meg $&density_100meg"
 
 * supply rejection at the ripple frequency, with the unit capacitor driven alongside
+* An AC run is used because two transients at VDDA 5 mV apart would differ by about 3 uV, less
+* than the fitted offsets move between stage runs that differ only in how they start.
 alter @vdda[acmag] = 1
 ac lin 1 1.1meg 1.1meg
 let response = v(outp) - v(outn)

@@ -7,9 +7,8 @@
 * CLK at 45% duty puts stage 2's configuration a (P2) in the short half
 .param period=416.6667n duty=0.45 powered=1 ripple_amp=0 ripple_phase=0 ripple_step=0
 
-* Three periods run ahead of the first conversion, as in the stage bench. With one, the first
-* residue at ss_cold was 3 to 4 mV off, and the comparators of both stages decided on inputs up to
-* 136 mV away from their thresholds.
+* Three periods run ahead of the first conversion, as in the stage bench. With one, the fitted
+* gains at ss_cold moved by up to 0.03% and the offsets by up to 0.11 mV.
 .param first={10n + 3*period}
 .param release={first - period/2}
 

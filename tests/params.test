@@ -271,6 +271,18 @@ test sample-noise {8 units of 125 fF a side at 85 C give 99.4 uV} -body {
     near [params::sample_noise 85 {p 8 n 8} 125e-15] 99.44e-6 1e-3
 } -result 1
 
+# deck building
+
+test deck-includes {the header and netlist follow the title, and the deck's own includes become absolute} -body {
+    set lines [split [params::deck_text [file join $root benches model_stage.sp] /kit/header.spice /run/cells.spice] \n]
+    list [string match {\* lichen-cyclic:*} [lindex $lines 0]] [lrange $lines 1 2] \
+        [lindex $lines 3] [string match ".include /*/benches/held.sp" [lindex $lines 6]]
+} -result [list 1 {{.include /kit/header.spice} {.include /run/cells.spice}} ".include [file join $root spice stage.sp]" 1]
+
+test deck-absent {a deck that is not there fails} -body {
+    fails {params::deck_text [file join $root benches absent.sp] header netlist}
+} -result 1
+
 # parameter file
 
 set good [dict create corner tt vdda_v 1.8 stage1_gain 2.0007 stage1_offset_v -3.2e-4 stage1_dac_v 0.5998 \
