@@ -49,18 +49,20 @@ save dh dl vddd thp thn
 
 * bisection of the differential input for each threshold, one latch event a trial; the first two
 * trials check that the search range brackets the trip point
+* The range is the whole input span of a stage, so a threshold far off still gives a figure, to
+* 1.2 mV after nine halvings.
 let missing = 0
 foreach side 1 2
   set output = dh
-  let below = 0.05
-  let above = 0.25
+  let below = 0
+  let above = 0.6
   if $side = 2
     set output = dl
-    let below = -0.25
-    let above = -0.05
+    let below = -0.6
+    let above = 0
   end
   let trial = 0
-  while trial < 9
+  while trial < 11
     let middle = (below + above)/2
     if trial = 0
       let middle = below
