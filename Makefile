@@ -12,11 +12,11 @@ spice/adc_seq.sp: rtl/adc_seq.sv synth/adc_seq.tcl synth/write_spice.tcl
 	yosys -q -c synth/adc_seq.tcl
 	tclsh synth/write_spice.tcl build/synth/adc_seq.json $(KIT_SPICE) $@
 
-# signoff sim also reports the model row, which has no figure until the model exists
+# signoff sim's status is ignored, so that the lines below show even when a row fails
 CONV_LOG := build/signoff/adc.sim.conv/spec/conv/$(CORNER)/command.log
 conv: spice/adc_seq.sp extracted
 	-signoff sim $(CONFIG) conv --corner $(CORNER)
-	grep -E '^(level code|max_err_lsb|offset_lsb|gain_err_pct)' $(CONV_LOG)
+	grep -E '^(level code|max_err_lsb|offset_lsb|gain_err_pct|model level code|model_diff_lsb)' $(CONV_LOG)
 
 # one bench at one corner: make sim BENCH=ota CORNER=ss_cold
 sim: spice/adc_seq.sp extracted

@@ -1,8 +1,10 @@
 # usage: tclsh tools/conv_bench.tcl   (run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR set)
-# Runs benches/conv.sp on the netlist signoff supplies and prints the code errors.
+# Runs benches/conv.sp on the netlist signoff supplies and prints the code errors, then the model's
+# codes of the same levels.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools codes.tcl]
+source [file join $root tools model_run.tcl]
 
 proc quit {message} {
     puts stderr "conv: $message"
@@ -57,3 +59,20 @@ if {[catch {codes::evaluate $record_path} result]} {
     quit $result
 }
 puts [codes::report $result]
+
+# model on the same levels, from the corner's block runs
+set model_dir [file join $run_dir model]
+if {[catch {
+    file mkdir $model_dir
+    set param_path [params::extract $model_dir]
+    set levels [lmap code [dict get $result ideal] {expr {($code - $codes::midscale) * 1.2 / 1024}}]
+    modelrun::run $param_path [dict create mode levels levels $levels] $model_dir
+} model_codes]} {
+    quit "model: $model_codes"
+}
+set worst 0
+foreach ideal [dict get $result ideal] code [dict get $result measured] model_code $model_codes {
+    puts [format "model level code %4d: transistors %4d, model %4d" $ideal $code $model_code]
+    set worst [expr {max($worst, abs($model_code - $code))}]
+}
+puts "model_diff_lsb = $worst"
