@@ -75,6 +75,27 @@ test stage1-gain {a stage 1 gain of 1.99 takes code 1014 to 1011 and code 9 to 1
     list [lindex $codes 0] [lindex $codes 7] [lindex $codes 8] [lindex $codes end]
 } -result {12 478 545 1011}
 
+# A configuration that settles to 1% leaves half of its error in the average that the next stage
+# takes. Configuration a starts from zero, so it scales the whole residue by 0.995 (gain 1.99, DAC
+# step 0.597 V). Configuration b starts from the DAC level, which takes the DAC step to 0.594 V.
+proc one_percent {phase} {
+    format %.10e [expr {$phase / log(100.0)}]
+}
+
+test settling-a {stage 1 settling to 1% in configuration a gives the codes of gain 1.99 and a 0.597 V DAC step} -body {
+    set tau [one_percent [dict get [params::read $ideal_path] phase_a_s]]
+    set settled [convert [variant settle_a [dict create stage1_tau_a_s $tau]] $level_codes]
+    set equivalent [convert [variant equivalent_a [dict create stage1_gain 1.99 stage1_dac_v 0.597]] $level_codes]
+    list [expr {$settled eq $equivalent}] [expr {$settled ne $level_codes}]
+} -result {1 1}
+
+test settling-b {stage 1 settling to 1% in configuration b gives the codes of gain 1.99 and a 0.594 V DAC step} -body {
+    set tau [one_percent [dict get [params::read $ideal_path] phase_b_s]]
+    set settled [convert [variant settle_b [dict create stage1_tau_b_s $tau]] $level_codes]
+    set equivalent [convert [variant equivalent_b [dict create stage1_gain 1.99 stage1_dac_v 0.594]] $level_codes]
+    list [expr {$settled eq $equivalent}] [expr {$settled ne $level_codes}]
+} -result {1 1}
+
 test stage1-offset-up {a stage 1 offset of +2 LSB moves every level up one code} -body {
     convert [variant offset_up [dict create stage1_offset_v [expr {2 * $lsb}]]] $level_codes
 } -result [shift $level_codes 1]
