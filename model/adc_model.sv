@@ -66,14 +66,14 @@ module adc_model #(
     normal = $dist_normal(noise_state, 0, 1000000) / 1.0e6;
   endfunction
 
-  // settled residue of one amplification
+  // residue that one amplification settles towards
   function real residue(input real gain, input real dac, input real offset, input real v,
                         input integer digit);
     residue = gain * (v + noise_v * normal()) - digit * dac + offset
               + psr_v_per_v * (vdda - vdda_v);
   endfunction
 
-  // what is left of the step from start after the phase
+  // output at the end of the phase, from its starting level
   function real settle(input real target, input real start, input real tau, input real phase);
     settle = target + (start - target) * (tau > 0.0 ? $exp(-phase / tau) : 0.0);
   endfunction
@@ -98,6 +98,7 @@ module adc_model #(
     #(phase_b - decision_delay);
     output_b = settle(residue(stage1_gain, stage1_dac_v, stage1_offset_v, stage1_input, stage1_digit),
                       stage1_digit * stage1_dac_v, stage1_tau_b_s, phase_b_s);
+    // C1 and C2 of stage 2 average the two results
     stage2_input = 0.5 * (output_a + output_b) + noise_sample_v * normal();
   endtask
 
@@ -117,11 +118,12 @@ module adc_model #(
     #(phase_b - decision_delay);
     output_b = settle(residue(stage2_gain, stage2_dac_v, stage2_offset_v, stage2_input, stage2_digit),
                       stage2_digit * stage2_dac_v, stage2_tau_b_s, phase_b_s);
+    // C1 and C2 of stage 1 average the two results
     stage1_input = 0.5 * (output_a + output_b) + noise_sample_v * normal();
   endtask
 
-  // Stage 1 has no sample-and-hold in front of it: its capacitors take the input aperture earlier
-  // than its comparators decide on it. The falling edge is predicted from the last clock high
+  // Stage 1 has no sample-and-hold in front of it, so its capacitors take the input aperture_s
+  // before its comparators decide on it. The falling edge is predicted from the last clock high
   // time, because the input cannot be read back once that instant has passed.
   task automatic sample_input();
     if (high_time <= 0.0)

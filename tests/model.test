@@ -150,9 +150,17 @@ test run-stops {a model that stops on its own check is an error} -body {
     convert [variant short_phase [dict create phase_b_s 1.0e-9]] $level_codes
 } -returnCodes error -match glob -result {*model run failed*}
 
+test compile-fails {a stimulus value that Icarus cannot read stops the compile} -body {
+    sine $ideal_path [dict create amplitude_v 0.5V bin 31 conversions 256] compile
+} -returnCodes error -match glob -result {*iverilog failed*}
+
 test unknown-mode {an unknown stimulus mode is an error} -body {
     modelrun::run $ideal_path [dict create mode ramp] [file join $scratch mode]
 } -returnCodes error -match glob -result {*unknown mode*}
+
+test unknown-key {a misspelt stimulus key is an error} -body {
+    modelrun::run $ideal_path [dict create mode levels levels {0.1} ripple_hertz 1e6] [file join $scratch key]
+} -returnCodes error -match glob -result {*ripple_hertz*}
 
 test garbled-level {a level that is not a number is an error} -body {
     modelrun::run $ideal_path [dict create mode levels levels {0.1 0.2x}] [file join $scratch garbled]

@@ -44,6 +44,11 @@ proc modelrun::run {param_path stimulus run_dir} {
     if {![dict exists $stimulus mode]} {
         fail "the stimulus names no mode"
     }
+    foreach key [dict keys $stimulus] {
+        if {$key ni [list mode levels {*}$sine_keys {*}$optional_keys]} {
+            fail "unknown stimulus key '$key'"
+        }
+    }
     switch -- [dict get $stimulus mode] {
         sine {
             foreach key $sine_keys {
@@ -90,11 +95,13 @@ proc modelrun::run {param_path stimulus run_dir} {
     lappend overrides -P "model_tb.codes_path=\"$codes_path\""
 
     # compile
+    # Icarus only reports a -P value that it cannot read and keeps the default, so any error line
+    # in its log fails the compile.
     set image [file join $run_dir model.vvp]
     set compile_log [file join $run_dir compile.log]
     if {[catch {exec iverilog -g2012 -o $image -s model_tb {*}$overrides \
             [file join $root model adc_model.sv] [file join $root model model_tb.sv] \
-            >& $compile_log}]} {
+            >& $compile_log}] || [regexp -nocase {error} [slurp $compile_log]]} {
         fail "iverilog failed: [tail $compile_log] (see $compile_log)"
     }
 

@@ -10,8 +10,8 @@ proc spectrum::fail {message} {
     return -code error -errorcode {SPECTRUM} $message
 }
 
-# power of bins 1 to N/2 in LSB squared, a sine of amplitude A giving A^2/2 in its bin;
-# element 0 stands for DC and is never read
+# power of bins 1 to N/2 in LSB squared (A^2/2 for a sine of amplitude A), with a zero for DC
+# in element 0
 proc spectrum::powers {codes} {
     variable shortest
     variable top_code
