@@ -46,8 +46,8 @@ if {[catch {params::read $param_path} parameters]} {
     quit $parameters
 }
 
-# The ripple is coherent too: 1.1 MHz makes 11264 whole cycles in 4096 conversions at 400 kS/s,
-# so it folds onto bin 1024 alone.
+# 1.1 MHz makes exactly 11264 cycles in 4096 conversions at 400 kS/s, so the ripple is coherent
+# and falls on bin 1024 after folding, with no leakage into its neighbours.
 set cycles [expr {$ripple_hz * $conversions / $sample_rate}]
 if {abs($cycles - round($cycles)) > 1e-9} {
     quit "the ripple makes $cycles cycles in the record, not a whole number"
