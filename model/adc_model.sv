@@ -143,8 +143,8 @@ module adc_model #(
   always @(posedge clk) rise_time = $realtime;
   always @(negedge clk) high_time = $realtime - rise_time;
 
-  // sequence and rising-edge events
-  always @(posedge clk) begin
+  // sequence and rising-edge events, reset taken at once as adc_seq does
+  always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       running = 1'b0;
       soc <= #(soc_delay) 1'b0;
