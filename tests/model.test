@@ -150,6 +150,14 @@ test run-stops {a model that stops on its own check is an error} -body {
     convert [variant short_phase [dict create phase_b_s 1.0e-9]] $level_codes
 } -returnCodes error -match glob -result {*model run failed*}
 
+test changes {a change to the parameter file applies, and one to an unknown entry is an error} -body {
+    set codes [modelrun::run $ideal_path [dict create mode levels levels [centres $level_codes]] \
+        [file join $scratch changes] [dict create stage1_offset_v [expr {2 * $lsb}]]]
+    list [expr {$codes eq [shift $level_codes 1]}] \
+        [catch {modelrun::run $ideal_path [dict create mode levels levels {0.1}] \
+            [file join $scratch changes] {stage3_gain 2.0}}]
+} -result {1 1}
+
 test compile-fails {a stimulus value that Icarus cannot read stops the compile} -body {
     sine $ideal_path [dict create amplitude_v 0.5V bin 31 conversions 256] compile
 } -returnCodes error -match glob -result {*iverilog failed*}

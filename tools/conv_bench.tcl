@@ -60,13 +60,15 @@ if {[catch {codes::evaluate $record_path} result]} {
 }
 puts [codes::report $result]
 
-# model on the same levels, from the corner's block runs
+# Model on the same levels, from the corner's block runs. Its noise is set to zero, because the
+# transistors are silent in a transient and a noisy model would differ from them by chance.
 set model_dir [file join $run_dir model]
 if {[catch {
     file mkdir $model_dir
     set param_path [params::extract $model_dir]
     set levels [lmap code [dict get $result ideal] {expr {($code - $codes::midscale) * 1.2 / 1024}}]
-    modelrun::run $param_path [dict create mode levels levels $levels] $model_dir
+    modelrun::run $param_path [dict create mode levels levels $levels] $model_dir \
+        {noise_v 0.0 noise_sample_v 0.0}
 } model_codes]} {
     quit "model: $model_codes"
 }

@@ -26,14 +26,24 @@ proc modelrun::tail {path} {
 
 # The stimulus is a dict: mode sine with amplitude_v, bin and conversions, or mode levels with
 # levels (volts, one conversion each), and in either mode ripple_vpp, ripple_hz and seed.
-# Returns the codes, one a conversion.
-proc modelrun::run {param_path stimulus run_dir} {
+# Changes replace entries of the parameter file. Returns the codes, one a conversion.
+proc modelrun::run {param_path stimulus run_dir {changes {}}} {
     variable root
     variable sine_keys
     variable optional_keys
 
+    set parameters [params::read $param_path]
+    dict for {name value} $changes {
+        if {![dict exists $parameters $name] || $name eq "corner"} {
+            fail "no parameter '$name' to change"
+        }
+        if {![regexp {^[-+]?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$} $value]} {
+            fail "$name '$value' is not a number"
+        }
+        dict set parameters $name $value
+    }
     set overrides {}
-    dict for {name value} [params::read $param_path] {
+    dict for {name value} $parameters {
         if {$name ne "corner"} {
             lappend overrides -P model_tb.$name=$value
         }
