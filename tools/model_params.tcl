@@ -24,7 +24,7 @@ namespace eval params {
         stage1_tau_a_s {0.5e-9 20e-9} stage1_tau_b_s {0.5e-9 20e-9}
         stage2_tau_a_s {0.5e-9 20e-9} stage2_tau_b_s {0.5e-9 20e-9}
         phase_a_s {40e-9 200e-9} phase_b_s {20e-9 100e-9}
-        comp_high_v {0.05 0.25} comp_low_v {-0.25 -0.05}
+        comp_high_v {0 0.6} comp_low_v {-0.6 0}
         aperture_s {0.2e-9 10e-9}
         psr_v_per_v {-0.1 0.1}
         noise_v {1e-6 1e-3} noise_amp_v {2e-6 2e-3} noise_sample_v {10e-6 1e-3}
