@@ -3,7 +3,7 @@ KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 CONFIG := signoff/adc.toml
 CORNER ?= tt
 
-.PHONY: all conv sim accuracy logic flow test unit signoff crossings records layout extracted clean
+.PHONY: all conv sim accuracy logic flow test unit signoff crossings records layout extracted plots clean
 
 all: conv
 
@@ -94,6 +94,21 @@ build/kitcells.spice: spice/adc_seq.sp
 # the picture in layout/, redrawn by hand after a layout change
 layout/stage_core.png: build/layout/stage_core.mag layout/render.py
 	klayout -zz -rd gds=build/layout/stage_core.gds -rd png=$@ -rd width=1000 -r layout/render.py
+
+# plots in doc/ from the last signoff run of adc.toml, redrawn by hand after a sign-off; the
+# model's spectrum is drawn at the corner of the lowest SNDR, given as MODEL_CORNER
+RUN := build/signoff/adc/spec
+MODEL_CORNER ?= ff_hot
+PLOT_PYTHON := build/plotenv/bin/python
+$(PLOT_PYTHON):
+	python3 -m venv build/plotenv
+	build/plotenv/bin/pip install -q matplotlib
+plots: $(PLOT_PYTHON)
+	$(PLOT_PYTHON) doc/plots/residue.py $(RUN)/stage/tt_sample_1/points.txt doc/residue.png
+	$(PLOT_PYTHON) doc/plots/levels.py doc/levels.png tt=$(RUN)/conv/tt/command.log \
+	  ss_cold=$(RUN)/conv/ss_cold/command.log ff_hot=$(RUN)/conv/ff_hot/command.log
+	$(PLOT_PYTHON) doc/plots/spectrum.py $(RUN)/model/$(MODEL_CORNER)/sine/codes.txt 2039 \
+	  "model, $(MODEL_CORNER)" doc/spectrum.png
 
 clean:
 	rm -rf build

@@ -45,6 +45,10 @@ save v(d1h) v(d1l) v(d2h) v(d2l) v(vddd) v(xadc.s1p) v(xadc.s1n) v(xadc.s2p) v(x
 + v(xadc.xs2.xcore.xsc_plate2p) v(xadc.xs2.xcore.xsc_sum2p) v(xadc.xs2.xcore.xsc_plate2n) v(xadc.xs2.xcore.xsc_sum2n)
 + v(xadc.xs1.xcore.xsc_plate1p) v(xadc.xs1.xcore.xsc_sum1p) v(xadc.xs1.xcore.xsc_plate1n) v(xadc.xs1.xcore.xsc_sum1n)
 + v(xadc.xs1.xcore.xsc_plate2p) v(xadc.xs1.xcore.xsc_sum2p) v(xadc.xs1.xcore.xsc_plate2n) v(xadc.xs1.xcore.xsc_sum2n)
+* The settling fit needs the default truncation-error tolerance. At trtol 14 the trapezoidal
+* steps rang by 0.2 mV after a phase edge in two of ten ff_hot samples, and the fit found no
+* exponential tail.
+option trtol=7
 tran 0.5n $&tstop 0 2n
 
 * differential voltage across each capacitor and at each output

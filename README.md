@@ -65,13 +65,16 @@ and passives, and the transient accuracy check.
     make          # builds the sequencer netlist, the layouts and their extraction, and converts the 16 levels at tt
     make test     # tcltest suites, then signoff run signoff/adc.toml and signoff/core.toml
 
-`make sim BENCH=ota CORNER=ss_cold` runs one bench at one corner, `make layout` draws the stage
+`make sim BENCH=ota CORNER=ss_cold` runs one bench at one corner, `make logic` the conversion
+control's testbench and reset test, `make flow` its OpenROAD flow, `make layout` draws the stage
 core into build/layout, `make extracted` extracts it and merges each device's fingers into
-build/merged, `make accuracy` repeats one conversion at reltol 1e-5, and `make crossings` runs
-the shortest benches at the crossings of supply, temperature and passives (outside CI). The
-tools needed are ngspice (45), Yosys with read_slang, Tcl 8.6 with tcllib, Icarus Verilog, Magic,
-Netgen, KLayout, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command.
-`.ci/run` installs what is missing from Debian and runs `make test`.
+build/merged, `make accuracy` repeats one conversion at reltol 1e-5, `make crossings` runs the
+shortest benches at the crossings of supply, temperature and passives (outside CI), and `make
+plots` redraws the plots in doc/ from the last sign-off. The tools needed are ngspice (45),
+Yosys with read_slang, Tcl 8.6 with tcllib, Icarus Verilog (13), OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout, the sky130A kit under
+`$PDK_ROOT`, and `signoff`, the sign-off command; `make plots` also takes matplotlib from PyPI
+into build/plotenv. `.ci/run` installs what is missing from Debian and runs `make test`.
 
 ## Layout of the repository
 
@@ -79,14 +82,16 @@ Netgen, KLayout, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off 
 |---|---|
 | spice/ | one block a file: ota_core, ota_nboost, ota_pboost, ota_cmfb, pcea_sc, bias, comp, stage_logic, clockgen, refnet, inmux; the levels above, ota, stage_core, stage and adc; adc_seq, generated |
 | layout/ | Magic Tcl scripts that draw pcea_sc, the OTA leaves and stage_core from the kit's device generators, and the script of the picture |
-| rtl/adc_seq.sv | the conversion sequencer (SOC, LAST) |
+| rtl/ | the conversion sequencer adc_seq (SOC, LAST) and the conversion control adc_ctrl (RSD correction, CODE, VALID) |
+| model/ | the real-number SystemVerilog model of the converter and its testbench |
+| flow/ | the OpenROAD flow of adc_ctrl on sky130hd: configuration, constraints and the script that runs it and reads its reports |
 | synth/ | Yosys script onto sky130_fd_sc_hd and the Tcl writer of spice/adc_seq.sp in the kit's port order |
-| benches/ | ngspice decks, one for each row, with harness.sp, held.sp and record.sp shared by the converter benches |
-| tools/ | Tcl scripts: code errors (codes.tcl, conv_bench.tcl), code spread (ripple_post.tcl), residue fit (residue.tcl), finger merging of extracted netlists (merge_fingers.tcl) |
+| benches/ | ngspice decks, one for each row, with harness.sp, held.sp and record.sp shared by the converter benches; the model's block decks (model_stage.sp, model_amp.sp); the control's testbenches |
+| tools/ | Tcl scripts: code errors (codes.tcl, conv_bench.tcl), code spread (ripple_post.tcl), residue fit (residue.tcl), finger merging of extracted netlists (merge_fingers.tcl), the model's parameters (model_params.tcl), runs (model_run.tcl), spectrum (spectrum.tcl) and bench (model_bench.tcl), and the control's bench (logic_bench.tcl) |
 | tests/ | tcltest suites, their cases in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | adc.toml and core.toml, the locked adc.limits.toml and core.limits.toml, and pending, the list of everything not met or not built |
 | crossings/, checks/ | configurations outside CI: the crossings, and the transient accuracy check |
-| doc/ | design review table, design failures, measurements |
+| doc/ | datasheet, design review table, design failures, measurements, and the plots with their scripts in doc/plots |
 
 ## Signals
 
