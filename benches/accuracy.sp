@@ -4,9 +4,10 @@
 .include harness.sp
 .include held.sp
 
-.param period=416.6667n duty=0.5 powered=1 release=1.1u ripple_amp=0 ripple_phase=0 ripple_step=0
+.param period=416.6667n duty=0.5 powered=1 ripple_amp=0 ripple_phase=0 ripple_step=0
 .param lsb={1.2/1024}
-.param first={10n + 3*period}
+.param first={10n + period}
+.param release={first - 160n}
 .param tstop={first + 6*period + 10n}
 .param vin={(612 - 511.5)*lsb/2}
 .csparam period={period} first={first} tstop={tstop} lsb={lsb}

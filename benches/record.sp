@@ -5,7 +5,7 @@ let vsup = 0
 meas tran vsup find v(vddd) at=$&tstop
 echo "record vdd $&vsup"
 let index = 0
-let edge = first - 2*period
+let edge = first - period
 while edge + period < tstop
   let vsoc = vsup/2
   let vd1h = vsup/2

@@ -5,9 +5,10 @@
 .include held.sp
 
 * ripple_step comes from the row, in degrees
-.param period=416.6667n duty=0.5 powered=1 release=1.1u ripple_amp=15m ripple_phase=0
+.param period=416.6667n duty=0.5 powered=1 ripple_amp=15m ripple_phase=0
 .param lsb={1.2/1024}
-.param first={10n + 3*period}
+.param first={10n + period}
+.param release={first - 160n}
 .param tstop={first + 16*6*period + 10n}
 .param vin={0.75*lsb/2}
 .csparam period={period} first={first} tstop={tstop}
