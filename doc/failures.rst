@@ -233,3 +233,18 @@ Start-up bench read the common mode during reset
    The first ``cm_ready_us`` sampled stage 1's output while its OTA was held in reset for
    tracking, and so reported the end of the run. It now samples only while the series switches
    are closed.
+
+Settling fit found no tail at trtol 14
+   With ``trtol=14`` for every simulation, two of the ten ff_hot samples of the stage bench
+   stopped with no exponential settling in one phase: the trapezoidal steps, longer at the looser
+   tolerance, rang by 0.2 mV after the phase edge, so the three samples of the tail were not
+   monotonic. The stage bench sets ``trtol=7`` again before its transient; sample 7 then fitted
+   with a gain error of 0.038%.
+
+Model fault stopped the parameter extraction
+   The first two slips planted to move a model figure (VBNC's resistor at a tenth of its length,
+   and stage_core's VBNC pin tied to VBN) broke the stage so badly that the parameter extraction
+   found H without L, or no point in a middle band, and stopped. A stopped bench is no catch. The
+   planted fault is now a threshold-ladder unit of ten times its resistance, which leaves the
+   stages working and moves the trip points to ±0.39 V, and the comparator bench bisects over the
+   whole input span so that such a trip point still gives a figure.

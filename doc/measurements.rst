@@ -11,11 +11,13 @@ the kit's layout, extracted (``build/kitcells.spice``).
 Simulation settings
 -------------------
 
-Every simulation runs at ``reltol=1e-4`` and ``trtol=14`` with the KLU solver (``[spice]
-options`` in ``signoff/adc.toml``). The converter benches give a step limit of 2 ns, start from the operating
+Every simulation runs at ``reltol=1e-4`` and ``trtol=14`` with the KLU solver (``[spice] options``
+in ``signoff/adc.toml``). The converter benches give a step limit of 2 ns, start from the operating
 point with reset held (``benches/held.sp``), set each CMFB control node to VBN from an operating
-point of the bias, release reset at 1.1 us and start the first conversion at 1.26 us. The
-startup bench alone ramps the supplies from 0 V.
+point of the bias and both amplifiers' outputs to VCM, release reset 160 ns before the first
+conversion and start it one clock period after time zero (0.43 us). The stage bench and the model's
+stage deck start their first conversion three periods in, and the stage bench keeps the default
+``trtol`` of 7 for its settling fit. The startup bench alone ramps the supplies from 0 V.
 
 Where the time went
 -------------------
@@ -102,11 +104,14 @@ phase for the settling fit.
 CPU time
 --------
 
-The clean-clone sign-off ran on a host of 8 cores (AMD EPYC, ``nproc`` 8) in 23 minutes of wall
-time and 172 CPU-minutes, of which 168 went to the benches of ``signoff/adc.toml``. Each bench's
-time is the wall time of its runs within that sign-off, which is close to their CPU time because
-no more runs than cores were going. ``make accuracy`` on the same host, the reference run for
-comparing hosts, took 5.7 CPU-minutes.
+The clean-clone sign-off at commit 9f53b0c ran on a host of 8 cores (AMD EPYC, ``nproc`` 8, one
+thread a core) in 31.5 minutes of wall time and 179.3 CPU-minutes of user time for the whole of
+``.ci/run``, while two more simulations of another checkout ran beside it, so that 10 runs
+shared the 8 cores for most of the time. Each bench's time below is the wall time of its runs
+within that sign-off, from the times of the files in its run folders, and reads high by about
+the 18% by which their sum exceeds the user time. ``make accuracy`` on the same host, the
+reference run for comparing hosts, took 5.6 CPU-minutes on the same host at ``trtol=14`` before
+the shorter start.
 
 .. list-table::
    :header-rows: 1
@@ -114,69 +119,79 @@ comparing hosts, took 5.7 CPU-minutes.
    * - Bench
      - Runs
      - Simulated a run
-     - CPU-minutes
+     - Minutes
      - Longest run
      - Budget
-   * - conv
+   * - conv, with its model part
      - 3
-     - 41.3 us
-     - 41.4
-     - 14.7 min
+     - 40.4 us
+     - 54.0
+     - 18.3 min
      - 30 (10 a corner)
    * - ripple
      - 3
-     - 41.3 us
-     - 40.5
-     - 14.9 min
+     - 40.4 us
+     - 45.1
+     - 16.0 min
      - 30 (10 a corner)
    * - stage
      - 30
      - 5.95 us
-     - 66.5
-     - 2.9 min
+     - 83.1
+     - 3.6 min
      - 45 (1.5 a run)
+   * - model, and its fault at three corners
+     - 6
+     - block decks and 8192 model conversions
+     - 7.3 and 4.1 wall
+     - 2.5 min
+     - 18
    * - startup
      - 3
      - 6 us
-     - 8.2
-     - 3.1 min
+     - 7.6
+     - 2.6 min
      - 1 a run
    * - power
      - 1
-     - 8.8 us
+     - 7.9 us
      - 2.7
      - 2.7 min
      - 1
    * - comp
      - 30
-     - 18 trials of 30 ns
-     - 5.9
+     - 22 trials of 30 ns
+     - 6.5
      - 0.2 min
      - 1 a run
    * - clockgen, and its fault at three corners
      - 6
      - 2 x 1.3 us
-     - 5.2
-     - 1.0 min
+     - 2.7 and 1.5 wall
+     - 1.1 min
      - 1 a run
+   * - flow, logic and its fault
+     - 3
+     -
+     - 2.2
+     - 2.2 min
+     - 
    * - ota, boost
      - 6
      - ac
      - 0.5
      - 0.1 min
      - 1 a run
-   * - signoff/core.toml (DRC, LVS, extraction, core bench, layout fault)
-     - 
-     - 
-     - 1.5
-     - 
-     - 
 
-The whole misses the 150 CPU-minutes of the budget by 22, and conv, ripple and stage miss their
-own budgets. What costs it is the converter itself: about 690 MOSFETs at reltol 1e-4, near 22
-CPU-seconds a simulated microsecond, and 30 stage runs of two conversions each for the mismatch
-run. No longer single run than 15 minutes was needed, and the 23 minutes of wall time meet the
-30 on 8 cores; on 2 cores the benches alone would take about 86 minutes.
+The whole misses the 150 CPU-minutes of the budget by 29, and conv, ripple and stage miss their
+own budgets; the stage bench's share grew when it went back to ``trtol=7`` (doc/failures.rst,
+"Settling fit found no tail at trtol 14"). What costs it is the converter itself: about 690
+MOSFETs at reltol 1e-4, and 30 stage runs of two conversions each for the mismatch run. Against
+the sign-off before the model and the control were added (172 CPU-minutes without them), the
+shorter start and ``trtol=14`` saved about 20 CPU-minutes, and the model bench, conv's model part,
+the model fault and the flow added about 27. The longest single run reached 18 minutes of wall
+time with the host overloaded, against 15 allowed. On 2 cores the whole would take about 90
+minutes, inside CI's 120.
 
 Transistor count
 ----------------
@@ -268,7 +283,8 @@ Stage
 The stage bench converts the centres of codes 114 and 973 at 45% duty, fits stage 2 on eight
 points and stage 1 on ten, and prints the worse gain error and rms residual of the two, and
 the settling time constant of each configuration from the transient. Ranges over the 10
-mismatch samples:
+mismatch samples in the clean-clone sign-off at commit 96d4e3d, before the converter benches
+started the amplifiers' outputs at VCM:
 
 .. list-table::
    :header-rows: 1
@@ -298,7 +314,11 @@ mismatch samples:
      - 4.2 to 4.9, 3.1 to 3.6 ns
      - 3.5 to 3.9, 2.1 to 2.4 ns
 
-The worst residue gain error is 0.058% (ss_cold, sample 5). The OTA bench's predicted time
+The worst residue gain error is 0.058% (ss_cold, sample 5). In the sign-off at commit 9f53b0c,
+with the outputs starting at VCM and the bench at ``trtol=7``, the worse stage's gain error spans
+0.032 to 0.046%, 0.038 to 0.054% and 0.022 to 0.038% at tt, ss_cold and ff_hot, and its rms
+residual 0.031 to 0.048, 0.029 to 0.046 and 0.028 to 0.061 mV; the start at VCM removed the
+excess of the first conversion at ss_cold (0.142 mV before). The OTA bench's predicted time
 constant, 4.27 ns at tt, lies within 10% of stage 2's configuration b in the transient (3.4 to
 4.2 ns over the samples); stage 2's configuration a drives C1 and C2 of stage 1 and is slower.
 
@@ -319,9 +339,10 @@ Comparators
 
 The comp bench bisects each threshold with a static differential input on the bus, the stage's
 C1 and C2 tracking it through a 2 kohm source, thresholds from refnet and the latch clock from
-the clock generator. Without mismatch both trip points sit 3.9 mV outside their thresholds at
-every corner. Across the 10 mismatch samples the worst error is 25.8, 27.3 and 25.8 mV at tt,
-ss_cold and ff_hot (sigma about 10 mV), against the 60 mV of row comp_threshold. In the
+the clock generator, over the stage's whole input span of ±0.6 V to 1.2 mV. Without mismatch
+both trip points sit 2.9 to 4.1 mV outside their thresholds at every corner. Across the 10
+mismatch samples the worst error is 25.2, 27.5 and 24.0 mV at tt, ss_cold and ff_hot (sigma about
+10 mV, sign-off at commit 9f53b0c), against the 60 mV of row comp_threshold. In the
 converter, where the previous stage's output drifts open loop after its feedback switches open,
 stage 1 decided at -0.092 V and +0.115 V in one sample at ff_hot, 58 and 35 mV from its
 thresholds.
@@ -365,6 +386,185 @@ Power
 
 The power bench gives 1.62 mW from VDDA and VDDD over three conversions at 400 kS/s at tt, with
 the references excluded.
+
+Model
+-----
+
+The model bench (``tools/model_bench.tcl``) simulates the blocks at the corner, writes their
+figures into the model's parameter file and runs the model in Icarus Verilog. Its block decks
+are ``benches/model_stage.sp`` (one run of the whole converter at 45% duty, stopped after stage
+2's eighth point, which gives the residue fit of both stages, the settling time constants, the
+phase lengths and the aperture), ``benches/model_amp.sp`` (stage 1 from its extracted parts in
+configuration a, loaded by stage 2's sampling network, for ``.noise`` and an AC run at 1.1 MHz for
+supply rejection) and ``benches/comp.sp`` (trip points). The noise is an estimate from ``.noise``
+of the OTA and switches in the amplifying configuration, integrated from 1 kHz to 10 GHz and
+referred to the input by the stage gain, plus kT/C of the sampled capacitors at the corner's
+temperature, because ngspice has no periodic noise analysis. Parameters from the clean-clone
+sign-off at commit 9f53b0c:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - stage 1 gain, offset, DAC step
+     - 2.000690, +12.2 µV, 0.599857 V
+     - 2.000880, -6.7 µV, 0.600008 V
+     - 2.000513, +17.7 µV, 0.599773 V
+   * - stage 2 gain, offset, DAC step
+     - 2.000301, -1.6 µV, 0.599728 V
+     - 2.000370, +0.4 µV, 0.599823 V
+     - 2.000156, +2.2 µV, 0.599655 V
+   * - tau a and b, stage 1 and stage 2
+     - 4.50, 3.08, 5.36, 3.83 ns
+     - 5.64, 3.98, 6.43, 4.68 ns
+     - 3.83, 2.74, 4.68, 3.32 ns
+   * - shortest phase of configuration a and b
+     - 122.8, 54.7 ns
+     - 106.3, 66.4 ns
+     - 136.1, 43.9 ns
+   * - comparator trip points
+     - ±152.9 mV
+     - ±154.1 mV
+     - ±152.9 mV
+   * - aperture
+     - 3.40 ns
+     - 4.76 ns
+     - 2.59 ns
+   * - supply rejection at the stage output
+     - -6.5e-4 V/V
+     - -5.8e-4 V/V
+     - -7.2e-4 V/V
+   * - noise of one amplification, input-referred
+     - 195 µV
+     - 177 µV
+     - 228 µV
+   * - kT/C of one sample
+     - 91 µV
+     - 75 µV
+     - 107 µV
+
+The record is 4096 conversions of a sine at -0.5 dBFS in bin 2039 (199.1 kHz), and the ripple
+record adds the specification's 30 mVpp at 1.1 MHz on VDDA, which folds exactly onto bin 1024.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SNDR
+     - SFDR
+     - Ripple spur
+     - CPU
+   * - tt
+     - 60.32 dB
+     - 82.64 dB
+     - -95.79 dBFS
+     - 2.4 min
+   * - ss_cold
+     - 60.41 dB
+     - 80.69 dB
+     - -94.79 dBFS
+     - 2.5 min
+   * - ff_hot
+     - 59.87 dB
+     - 84.64 dB
+     - -88.80 dBFS
+     - 2.4 min
+
+Quantization alone gives 61.46 dB at this amplitude (the ideal parameter file of
+``tests/cases/model_ideal.params``). ff_hot is the worst corner, with the most noise.
+
+The conv bench runs the same block decks into its own run folder and the model on its 16
+levels, with the noise set to zero because the transistors are silent in a transient. At every
+corner the model gives the transistors' code at every level but the top one, code 1014, where it
+gives 1015, so model_diff_lsb is 1 LSB, at the limit of the row. An earlier run, with the
+converter benches' outputs starting from the operating point, gave 0 LSB at ss_cold. The extracted stage gains and DAC steps make the model's
+transfer about 0.06% wider than the converter's, which puts the top level just over the model's
+code edge; the fitted residue voltages read the summing-plate parasitics (doc/failures.rst, "Stage
+points scatter about the fit") that the converter's own charge transfer does not.
+
+Conversion control
+------------------
+
+``rtl/adc_ctrl.sv`` takes stage 2's pair on the falling clock edge and adds two digits a rising
+edge to a running sum, which gives CODE and a one-clock VALID on the rising edge after D11. H
+without L, which an intact pair cannot give, counts as D = 0, as the stage's DAC does. The logic
+bench (``tools/logic_bench.tcl``) runs ``benches/ctrl_tb.sv`` in Icarus Verilog with the model
+driving the control, once with the trip points at +0.21 and -0.09 V and once at +0.09 and
+-0.21 V (``tests/cases/trips_up.params``, ``trips_down.params``), so that every overrange digit
+pattern of both stages occurs. A decode written from the correction equation checks every code,
+and the input's own code where the input is at a code centre or beyond full scale. Each set runs
+1232 conversions (every code centre, eight inputs beyond full scale and 200 random inputs), then
+200 conversions with digits from the testbench, H without L among them. ``benches/ctrl_reset_tb.sv``
+asserts reset before the first edge, mid-conversion and 0.2 ns after an edge.
+
+In the clean-clone sign-off the bench checked 2864 conversions with no mismatch, reached code 0
+20 times and code 1023 12 times, every overrange pattern 384 to 726 times, and H without L 634
+and 504 times in stage 1 and stage 2, and the reset test found no unknown output.
+
+The flow (``flow/flow.tcl``) runs the control through OpenROAD-flow-scripts on sky130hd with
+CORNERS = slow fast, taking the kit's ss 100 C 1.60 V and ff -40 C 1.95 V libraries, which lie
+beyond the supply range and gave less setup and hold slack than the other slow and fast views.
+The SDC has the 416.667 ns clock, derates of 0.95 and 1.05, and the digits 2 to 12 ns after their
+clock edge. The final STA loads one corner at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Routing DRC markers and antenna violations
+     - 0
+   * - Setup and hold slack, slow
+     - 187.83 ns, 0.365 ns
+   * - Setup and hold slack, fast
+     - 187.98 ns, 0.162 ns
+   * - Cells
+     - 26 flip-flops, 182 cells in all, on 80 x 80 µm
+   * - CPU
+     - 2.0 min
+
+The logic is larger than the architecture's 25 kit cells, a budget set for logic simulated as
+transistors. The control is never simulated in ngspice, so it costs no simulation time.
+
+Icarus Verilog 13 gives a wrong ``$isunknown`` on a concatenation, so the testbenches test for
+unknown values with an XOR reduction. It also reports a ``-P`` value it cannot read but exits 0,
+so the model runner fails on any error line of the compile log.
+
+Planted faults
+--------------
+
+Each fault is a patch that signoff applies to a copy of the project. In the clean-clone sign-off
+each was caught at every corner its row runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+     - Figure
+   * - hold_resistor_short
+     - a hold resistor of the clock generator entered as 7.5 instead of 75 kohm
+     - clockgen_gap
+     - -1 ns against 2 ns
+   * - ladder_unit_long
+     - one threshold-ladder unit ten times too long, trip points at ±0.39 V
+     - model_sndr
+     - 25.45 to 25.61 dB against 58 dB
+   * - ctrl_stage2_late
+     - stage 2's pair registered on the rising edge, a period late
+     - logic_bench
+     - 4717 mismatches
+   * - sum_lines_crossed (signoff/core.toml)
+     - stage_core's summing lines crossed at the input pair
+     - LVS of stage_core
+     - no match
+
+The model fault replaced two slips that stopped the parameter extraction instead of moving a
+figure (doc/failures.rst, "Model fault stopped the parameter extraction").
 
 Crossings
 ---------

@@ -16,47 +16,48 @@ one to sample and five to resolve 11 redundant decisions.
    CLK ──► clockgen ──► P1..P4, early phases, latch clocks ──► stages, inmux
    P4, RST_N ──► adc_seq ──► SOC, LAST ──► stage 1, inmux
    bias ──► OTAs           refnet ──► VCMI, thresholds, decoupled references, delay reference
-   stage decisions ──► D1H D1L D2H D2L
+   stage decisions, SOC ──► adc_ctrl (RSD correction) ──► CODE[9:0], VALID
 ```
 
-This is the second cut: every block is transistors, the stage core (OTA, CMFB, switches and
-capacitor array) is drawn in Magic Tcl and simulated from its extraction, the whole converter
-converts at all three corners, and the parts listed under Status are not built yet.
+Every block is transistors, the stage core (OTA, CMFB, switches and capacitor array) is drawn in
+Magic Tcl and simulated from its extraction, the conversion control turns the digits into CODE
+and VALID, and a real-number SystemVerilog model takes its parameters from block simulations at
+each corner. doc/datasheet.rst describes the IP for integration.
 
 ## Results
 
-Every figure below is from one `signoff run signoff/adc.toml` and `signoff run signoff/core.toml`
-in a clean clone (`bash .ci/run`), which end with SIGNOFF OPEN and SIGNOFF PASS. Only a last line
-of SIGNOFF PASS means signed off. The stage core is simulated from its extraction (marked
-extracted); the clock generator, comparators, stage logic, bias, reference network, input
-multiplexer and sequencer are schematics, with junction areas and estimated wire loads (marked
-schematic).
+Every figure below is from one clean-clone run of `bash .ci/run` at commit 9f53b0c, which ran
+`signoff run signoff/adc.toml` (SIGNOFF OPEN, on the project row residue_fit alone) and `signoff
+run signoff/core.toml` (SIGNOFF PASS). Only a last line of SIGNOFF PASS means signed off.
+Extracted marks a transistor simulation with the stage core extracted and every other block its
+schematic (clock generator, comparators, stage logic, bias, reference network, input
+multiplexer, sequencer), with junction areas and estimated wire loads; doc/datasheet.rst has
+every figure with its source.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| conv_typical, conv_corners: worst level after the endpoint fit | 1 LSB tt, 2 LSB corners | 0 LSB | 0 LSB | 0 LSB | extracted core |
-| conv_offset, conv_gain (project rows) | ±2 LSB, ±0.5% | 0, 0 | 0, 0 | 0, 0 | extracted core |
-| ripple_spread, phase stepped by 45° after the eighth conversion | 2 LSB | 0 | 0 | 0 | extracted core |
-| power at 400 kS/s, references excluded | 3.2 mW | 1.62 mW | | | extracted core |
-| residue_gain, stage bench, 10 mismatch samples | 0.1% | 0.033 to 0.046% | 0.018 to 0.058% | 0.022 to 0.038% | extracted core |
-| residue_fit, rms fit residual (project row, pending) | 0.04 mV | 0.031 to 0.048 mV | 0.034 to 0.142 mV | 0.028 to 0.062 mV | extracted core |
-| ota_gain | 80 dB | 92.4 dB | 97.2 dB | 84.0 dB | extracted leaves |
-| ota_phase_margin | 60° | 86.4° | 90.8° | 85.1° | extracted leaves |
-| cmfb_phase_margin | 45° | 91.2° | 97.2° | 90.2° | extracted leaves |
-| booster_phase_margin | 45° | 77.1° | 77.3° | 77.1° | extracted leaves |
-| core_phase_margin (signoff/core.toml) | 60° | 86.4° | 90.9° | 85.1° | extracted leaves |
-| bias_startup (worse of a 1 µs ramp and a start from zero current) | 10 µs | 2.1 µs | 3.4 µs | 2.0 µs | extracted core |
-| cmfb_startup | 10 µs | 2.3 µs | 3.1 µs | 2.3 µs | extracted core |
-| clockgen_delay, d at 45% and 55% duty (project row) | 45 to 80 ns | 59.7 ns | 74.2 ns | 47.8 ns | schematic, extracted loads |
-| clockgen_gap, smallest gap at the phases and switch gates (project row) | 2 ns | 3.65 ns | 4.74 ns | 2.61 ns | schematic, extracted loads |
-| comp_threshold, worst trip-point error, 10 mismatch samples (project row) | 60 mV | 25.8 mV | 27.3 mV | 25.8 mV | schematic |
+| conv_typical, conv_corners: worst level after the endpoint fit | 1 LSB tt, 2 LSB | 0 LSB | 0 LSB | 0 LSB | extracted |
+| ripple_spread | 2 LSB | 0 | 0 | 0 | extracted |
+| power | 3.2 mW | 1.62 mW | | | extracted |
+| residue_gain, 10 mismatch samples | 0.1% | 0.032 to 0.046% | 0.038 to 0.054% | 0.022 to 0.038% | extracted |
+| residue_fit (project row, open) | 0.04 mV | 0.031 to 0.048 mV | 0.029 to 0.046 mV | 0.028 to 0.061 mV | extracted |
+| ota_gain, ota_phase_margin | 80 dB, 60° | 92.4 dB, 86.4° | 97.2 dB, 90.8° | 84.0 dB, 85.1° | extracted leaves |
+| cmfb_phase_margin, booster_phase_margin | 45° | 91.2°, 77.1° | 97.2°, 77.3° | 90.2°, 77.1° | extracted leaves |
+| core_phase_margin (signoff/core.toml) | 60° | 86.4° | 90.9° | 85.1° | extracted |
+| bias_startup, cmfb_startup | 10 µs | 2.1, 2.3 µs | 3.4, 3.1 µs | 1.9, 2.3 µs | extracted |
+| model_sndr | 58 dB | 60.32 dB | 60.41 dB | 59.87 dB | model |
+| model_agreement | 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and extracted |
+| model_sfdr_slow, model_ripple_spur (stretch) | 70 dB, -70 dBFS | 82.6 dB, -95.8 dBFS | 80.7 dB, -94.8 dBFS | 84.6 dB, -88.8 dBFS | model |
+| logic_bench, logic_coverage, logic_reset | 0, 1000, 0 | 0, 2864, 0 | | | RTL with the model |
+| flow_violations, setup and hold slack with a 5% derate | 0, 0 ns | 0; slow 187.83 and 0.365 ns, fast 187.98 and 0.162 ns | | | routed layout |
+| clockgen_delay, clockgen_gap (project rows) | 45 to 80 ns, 2 ns | 59.7, 3.64 ns | 74.1, 4.74 ns | 47.8, 2.60 ns | schematic |
+| comp_threshold, 10 mismatch samples (project row) | 60 mV | 25.2 mV | 27.5 mV | 24.0 mV | schematic |
 
-The 16 conversion levels sit at the centres of codes 9 + 67 i, so an error under half an LSB does
-not move a code, and 0 LSB means that every level converted to its own code. The model, logic
-and flow rows have no bench yet. The drawn cells pass DRC and LVS in signoff/core.toml, and
-stage_core is 201.8 x 155.3 µm. doc/measurements.rst gives the CPU time of every bench, the
-settling time constants, the comparators and clock phases, the crossings of supply, temperature
-and passives, and the transient accuracy check.
+The four planted faults (a clock generator resistor, a threshold-ladder unit, a control register
+on the wrong edge, and crossed summing lines in the layout) are each caught by their rows.
+doc/measurements.rst gives the CPU time of every bench, the model's parameters, the settling
+time constants, the comparators and clock phases, the crossings of supply, temperature and
+passives, and the transient accuracy check.
 
 ![stage core](layout/stage_core.png)
 
@@ -105,6 +106,7 @@ into build/plotenv. `.ci/run` installs what is missing from Debian and runs `mak
 | VSS | ground | 0 V | |
 | D1H, D1L, D2H, D2L | out | 1.8 V CMOS | latched comparator pairs of stage 1 and stage 2 |
 | SOC | out | 1.8 V CMOS | high in period 0, while stage 1 takes its sample |
+| CODE[9:0], VALID | out | 1.8 V CMOS | from adc_ctrl: offset-binary code, and VALID high for one clock on the rising edge that starts the next conversion |
 
 A decision is D = H + L − 1, and the code is floor((Σ Di·2^(11−i) + 2048)/4). Stage 1 gives D1,
 D3 to D11 after the falling CLK edges of periods 0 to 5, and stage 2 gives D2 to D10 after the
@@ -113,8 +115,6 @@ rising edges of periods 1 to 5.
 ## Status
 
 signoff/pending lists what is open, and CI prints it. The rms residual of the residue fit misses
-its 0.04 mV project row, most at ss_cold, because stage 1's input sample and some points at
-ss_cold sit off the fitted line for reasons not found yet (doc/failures.rst). The whole
-sign-off takes 172 CPU-minutes against the 150 of its budget (doc/measurements.rst). The
-real-number model, the conversion control with RSD correction and its OpenROAD flow, the
-planted faults of the model and the logic, and the datasheet are not built yet.
+its 0.04 mV project row at ff_hot, because stage 1's first point of each conversion is read while
+the input bus is still settling (doc/failures.rst). The whole sign-off takes 179 CPU-minutes
+against the 150 of its budget (doc/measurements.rst).
