@@ -17,50 +17,19 @@ proc read_case {path} {
     return $text
 }
 
-# a parameter file made from a committed one by a regsub on its text
-proc edited_params {name pattern replacement} {
-    set text [read_case [logic_case trips_up.params]]
-    if {![regsub -line $pattern $text $replacement text]} {
-        error "no '$pattern' in trips_up.params"
-    }
-    makeFile $text $name
-}
 
 # parameter file
 
 test params-read {the committed set reads with its moved trip points} -body {
-    set values [logic::read_params [logic_case trips_up.params]]
+    set values [params::read [logic_case trips_up.params]]
     list [dict size $values] [dict get $values corner] [dict get $values comp_high_v] \
         [dict get $values comp_low_v] [dict get $values stage1_dac_v]
 } -result {21 tt 0.21 -0.09 0.6}
 
 test params-other-set {the second set moves both trip points the other way} -body {
-    set values [logic::read_params [logic_case trips_down.params]]
+    set values [params::read [logic_case trips_down.params]]
     list [dict get $values comp_high_v] [dict get $values comp_low_v]
 } -result {0.09 -0.21}
-
-test params-missing {a missing entry fails} -body {
-    logic::read_params [edited_params missing.params {^noise_v .*$} {}]
-} -returnCodes error -match glob -result {*no noise_v*}
-
-test params-repeated {a repeated entry fails} -body {
-    logic::read_params [edited_params repeated.params {^(stage1_gain .*)$} "\\1\nstage1_gain 2.0"]
-} -returnCodes error -match glob -result {*stage1_gain' is given twice*}
-
-test params-unknown {an unknown entry fails} -body {
-    logic::read_params [edited_params unknown.params {^(noise_v .*)$} "\\1\nnoise_flicker_v 0.0"]
-} -returnCodes error -match glob -result {*unknown parameter 'noise_flicker_v'*}
-
-test params-garbled {a value that Verilog cannot read fails} -body {
-    list [catch {logic::read_params [edited_params word.params {^stage2_gain .*$} {stage2_gain two}]}] \
-        [catch {logic::read_params [edited_params bare.params {^stage2_gain .*$} {stage2_gain .5}]}] \
-        [catch {logic::read_params [edited_params corner.params {^corner .*$} {corner 27}]}] \
-        [catch {logic::read_params [edited_params three.params {^stage2_gain .*$} {stage2_gain 2.0 V}]}]
-} -result {1 1 1 1}
-
-test params-absent {a parameter file that is not there fails} -body {
-    logic::read_params [logic_case no_such.params]
-} -returnCodes error -match glob -result {no parameter file at *}
 
 test defparams {every number becomes a real defparam, and the corner is left out} -body {
     logic::defparams {corner tt stage1_gain 2 comp_low_v -0.09 aperture_s 1e-09} model

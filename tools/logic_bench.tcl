@@ -4,12 +4,6 @@
 namespace eval logic {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable trip_sets {tests/cases/trips_up.params tests/cases/trips_down.params}
-    variable parameters {
-        corner vdda_v stage1_gain stage2_gain stage1_offset_v stage2_offset_v stage1_dac_v
-        stage2_dac_v stage1_tau_a_s stage1_tau_b_s stage2_tau_a_s stage2_tau_b_s phase_a_s
-        phase_b_s comp_high_v comp_low_v aperture_s psr_v_per_v noise_v noise_amp_v
-        noise_sample_v
-    }
     variable counts {code_errors input_errors valid_errors order_errors stalls conversions}
     variable coverage_names {
         code_0 code_1023
@@ -19,6 +13,8 @@ namespace eval logic {
     }
     variable reset_counts {x_after_reset valid_after_reset}
 }
+
+source [file join $logic::root tools model_params.tcl]
 
 proc logic::fail {message} {
     return -code error -errorcode {LOGIC} $message
@@ -32,51 +28,6 @@ proc logic::slurp {path what} {
     set text [read $channel]
     close $channel
     return $text
-}
-
-# a number that both Tcl and Verilog read as a real
-proc logic::is_number {text} {
-    regexp {^[-+]?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$} $text
-}
-
-# parameter file of the model: every name once, corner the only text
-proc logic::read_params {path} {
-    variable parameters
-    set text [slurp $path "parameter file"]
-    set result [dict create]
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 2} {
-            fail "$path line $line_number: cannot read '$line'"
-        }
-        lassign $words name value
-        if {$name ni $parameters} {
-            fail "$path line $line_number: unknown parameter '$name'"
-        }
-        if {[dict exists $result $name]} {
-            fail "$path line $line_number: '$name' is given twice"
-        }
-        if {$name eq "corner"} {
-            if {[is_number $value]} {
-                fail "$path line $line_number: corner '$value' is a number"
-            }
-        } elseif {![is_number $value]} {
-            fail "$path line $line_number: $name '$value' is not a number"
-        }
-        dict set result $name $value
-    }
-    foreach name $parameters {
-        if {![dict exists $result $name]} {
-            fail "$path: no $name"
-        }
-    }
-    return $result
 }
 
 # defparam lines for the model instance, every value written as a real
@@ -193,7 +144,7 @@ proc logic::run {run_dir} {
         set set_dir [file join $run_dir $set_name]
         file mkdir $set_dir
         set channel [open [file join $set_dir model_params.vh] w]
-        puts $channel [defparams [read_params [file join $root $trip_set]] model]
+        puts $channel [defparams [params::read [file join $root $trip_set]] model]
         close $channel
 
         set output [simulate $set_dir ctrl_tb [list benches/ctrl_tb.sv rtl/adc_ctrl.sv $model]]
