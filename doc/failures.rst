@@ -248,3 +248,17 @@ Model fault stopped the parameter extraction
    planted fault is now a threshold-ladder unit of ten times its resistance, which leaves the
    stages working and moves the trip points to ±0.39 V, and the comparator bench bisects over the
    whole input span so that such a trip point still gives a figure.
+
+Unsettled start at ss_cold
+   The converter benches start from an operating point with reset held, and with no DC feedback
+   around the amplifiers that point left their outputs at a 1.4 V common mode at ss_cold. Working
+   the charge off the CMFB capacitors took more than six periods, so the first conversion of the
+   stage bench ran with VCMI 16 mV low and one ss_cold sample fitted to 0.126 mV rms. Both
+   amplifiers' outputs now start at VCM by ``.ic`` (``benches/held.sp``), the start settles within
+   about two periods, and the same sample fits to 0.040 mV.
+
+Sequencer flip-flop on the wrong edge at looser tolerances
+   ``chgtol=3e-14`` saved 21 to 24% of the Newton iterations and passed the accuracy check, but
+   in the ripple bench at tt a flip-flop of adc_seq changed state on the wrong clock edge, so SOC
+   came in period 5. ``trtol=20`` did the same in the accuracy run at tt, with five decisions
+   changed. Neither is used; ``trtol=14`` keeps a margin of about 1.4 to the failing setting.

@@ -96,7 +96,11 @@ the eleven decisions and every residue, referred to the input by its stage gain 
 power of the decision number. On the final design at tt, with ngspice's default ``trtol`` of 7,
 it changed no decision and no residue by more than 0.001 LSB, against the 0.05 LSB allowed; the
 configured run took 7,497 time points and the tight one 31,962. With ``trtol=14`` it changed no
-decision and no residue by more than 0.0013 LSB, and the configured run took 5,833 time points.
+decision and no residue by more than 0.0013 LSB, and the configured run took 5,833 time points. With the
+outputs started at VCM and the first conversion one period in (commit bb61a4e) it changed no
+decision and no residue by more than 0.0036 LSB, in 4,606 time points and 3.7 CPU-minutes for
+both runs. ``trtol=17`` also passes; ``trtol=20``, ``chgtol=3e-14`` and ``reltol=2e-4`` do not
+(doc/failures.rst, "Sequencer flip-flop on the wrong edge at looser tolerances").
 On one stage-bench run at tt, ``trtol=14`` cut the CPU time from 118 s to 101 s and moved the
 gain error by 0.0001% and the rms residual by 0.0006 mV; ``trtol=28`` left too few points in a
 phase for the settling fit.
@@ -611,8 +615,9 @@ startup, clockgen and stage benches once at each corner, without mismatch, again
 limits. The residue gain row is judged at nominal here and not across the mismatch run. Results
 are left in ``build/signoff/crossings``.
 
-The figures below are from one ``make crossings`` on the schematic of the final design, at
-commit c4a2549 with the stage bench reading the capacitors inside stage_core. It ended SIGNOFF
+The crossings were not rerun after the converter benches started the amplifiers' outputs at VCM
+(commit 4ca4b2f), which also moves the stage bench's start. The figures below are from one ``make
+crossings`` on the schematic of the final design, at commit c4a2549 with the stage bench reading the capacitors inside stage_core. It ended SIGNOFF
 PASS crossings: all nine rows were met at all four crossings. The run took 9.8 minutes and 25.3
 CPU-minutes with three simulations at once. At every crossing the stage bench reached its
 operating point only through ngspice's transient fallback, which the run reports as a note; the
