@@ -6,18 +6,9 @@ namespace eval flow {
     variable corners {slow fast}
 }
 
-proc flow::fail {message} {
-    return -code error -errorcode {FLOW} $message
-}
-
-proc flow::slurp {path what} {
-    if {![file exists $path]} {
-        fail "no $what at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+source [file join $flow::root tools codes.tcl]
+namespace eval flow {
+    namespace import ::codes::fail ::codes::slurp
 }
 
 # detailed routing's report: a "violation type" line for each marker, its details indented below

@@ -15,6 +15,42 @@ proc near {value expected tolerance} {
 
 set levels {9 76 143 210 277 344 411 478 545 612 679 746 813 880 947 1014}
 
+# shared reading and failing
+
+test data-lines {blank and comment lines are left out, and every other line keeps its number and words} -body {
+    codes::data_lines [file join $root tests cases comments.txt] case
+} -result {2 {vdd 1.8} {vdd 1.8} 5 {level 0   9} {level 0 9}}
+
+test data-lines-missing {a file that is not there fails} -body {
+    codes::data_lines [file join $root tests cases no_such.txt] case
+} -returnCodes error -match glob -result {no case at *}
+
+test environment {a variable that is set is returned, and an empty or missing one fails} -setup {
+    set ::env(LICHEN_PROBE) value
+} -body {
+    set found [codes::environment LICHEN_PROBE]
+    set ::env(LICHEN_PROBE) ""
+    set empty [catch {codes::environment LICHEN_PROBE} message]
+    unset ::env(LICHEN_PROBE)
+    list $found $empty $message [catch {codes::environment LICHEN_PROBE}]
+} -cleanup {
+    unset -nocomplain ::env(LICHEN_PROBE)
+} -result {value 1 {LICHEN_PROBE is not set} 1}
+
+test fail-code {a failure carries the error code of the namespace that raised it} -setup {
+    namespace eval probe {
+        namespace import ::codes::fail
+    }
+    proc probe::check {} {
+        fail "probe failed"
+    }
+} -body {
+    catch {probe::check} message options
+    list $message [dict get $options -errorcode]
+} -cleanup {
+    namespace delete probe
+} -result {{probe failed} PROBE}
+
 # decoding
 
 test code-all-zero {eleven zero digits decode to the lower middle code} -body {

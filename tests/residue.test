@@ -106,11 +106,11 @@ test read-known {a points file gives each stage's inputs, digits and residues} -
 
 test read-swapped {H without L fails} -body {
     residue::read_points [case stage_swapped]
-} -returnCodes error -result {stage 2: H is set while L is not}
+} -returnCodes error -result {line 5: H is set while L is not}
 
 test read-metastable {a latch output at mid supply fails} -body {
     residue::read_points [case stage_metastable]
-} -returnCodes error -result {stage 1: low at 0.9 V is not a logic level}
+} -returnCodes error -result {line 3 low: 0.9 V is not a logic level}
 
 test read-garbled {a value that is not a number fails} -body {
     residue::read_points [case stage_garbled]

@@ -5,10 +5,12 @@ namespace eval codes {
     variable decisions 11
     variable periods 6
     variable midscale 511.5
+    namespace export fail slurp
 }
 
+# the error code names the calling namespace (FLOW, PARAMS, ...)
 proc codes::fail {message} {
-    return -code error -errorcode {CODES} $message
+    return -code error -errorcode [string toupper [namespace tail [uplevel 1 {namespace current}]]] $message
 }
 
 proc codes::number {text what line_number} {
@@ -28,29 +30,40 @@ proc codes::slurp {path what} {
     return $text
 }
 
-# the run folder that signoff gives a bench's script
-proc codes::run_dir {} {
-    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-        fail "SIGNOFF_DIR is not set"
-    }
-    return $::env(SIGNOFF_DIR)
-}
-
-# record: vdd, level and period lines; '#' starts a comment
-proc codes::read_record {path} {
-    set text [slurp $path record]
-
-    set vdd ""
-    set levels {}
-    set samples {}
+# lines that are neither blank nor a '#' comment, each as its number, the line and its words
+proc codes::data_lines {path what} {
+    set result {}
     set line_number 0
-    foreach line [split $text \n] {
+    foreach line [split [slurp $path $what] \n] {
         incr line_number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {[catch {set words [regexp -all -inline {\S+} $line]}] || [llength $words] < 2} {
+        lappend result $line_number $line [regexp -all -inline {\S+} $line]
+    }
+    return $result
+}
+
+proc codes::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set"
+    }
+    return $::env($name)
+}
+
+# the run folder that signoff gives a bench's script
+proc codes::run_dir {} {
+    environment SIGNOFF_DIR
+}
+
+# record: vdd, level and period lines
+proc codes::read_record {path} {
+    set vdd ""
+    set levels {}
+    set samples {}
+    foreach {line_number line words} [data_lines $path record] {
+        if {[llength $words] < 2} {
             fail "line $line_number: cannot read '$line'"
         }
         switch -- [lindex $words 0] {

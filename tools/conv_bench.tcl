@@ -11,31 +11,18 @@ proc quit {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        quit "$name is not set"
-    }
+if {[catch {
+    set header [codes::environment SIGNOFF_HEADER]
+    set netlist [codes::environment SIGNOFF_NETLIST]
+    set run_dir [codes::run_dir]
+    set deck [params::deck_text [file join $root benches conv.sp] $header $netlist]
+} message]} {
+    quit $message
 }
-if {[catch {codes::run_dir} run_dir]} {
-    quit $run_dir
-}
-set deck_path [file join $root benches conv.sp]
-
-# the deck's own includes are resolved against its folder
-set channel [open $deck_path]
-set deck {}
-foreach line [split [read $channel] \n] {
-    if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> path]} {
-        set line ".include [file normalize [file join [file dirname $deck_path] $path]]"
-    }
-    lappend deck $line
-}
-close $channel
-set deck [linsert $deck 1 ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
 
 set run_path [file join $run_dir conv_run.sp]
 set channel [open $run_path w]
-puts $channel [join $deck \n]
+puts $channel $deck
 close $channel
 
 set log_path [file join $run_dir conv_run.log]
@@ -43,9 +30,9 @@ if {[catch {exec ngspice -b $run_path > $log_path 2>@1} message]} {
     quit "ngspice failed ($message), see $log_path"
 }
 
-set channel [open $log_path]
-set log [read $channel]
-close $channel
+if {[catch {codes::slurp $log_path "simulator output"} log]} {
+    quit $log
+}
 if {[regexp -line {^.*(Error|error:|Timestep too small|singular matrix).*$} $log bad]} {
     quit "ngspice reported '[string trim $bad]', see $log_path"
 }

@@ -14,20 +14,10 @@ namespace eval logic {
     variable reset_counts {x_after_reset valid_after_reset}
 }
 
+source [file join $logic::root tools codes.tcl]
 source [file join $logic::root tools model_params.tcl]
-
-proc logic::fail {message} {
-    return -code error -errorcode {LOGIC} $message
-}
-
-proc logic::slurp {path what} {
-    if {![file exists $path]} {
-        fail "no $what at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+namespace eval logic {
+    namespace import ::codes::fail
 }
 
 # defparam lines for the model instance, every value written as a real
@@ -202,11 +192,7 @@ proc logic::report {totals} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-        puts stderr "logic: SIGNOFF_DIR is not set"
-        exit 1
-    }
-    if {[catch {logic::run $::env(SIGNOFF_DIR)} totals]} {
+    if {[catch {logic::run [codes::run_dir]} totals]} {
         puts stderr "logic: $totals"
         exit 1
     }

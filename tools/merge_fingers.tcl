@@ -5,15 +5,14 @@
 # device, and mult scales the kit's mismatch term to the whole area, so the group keeps the
 # finger's width in the kit's width-dependent corner shifts and draws one mismatch value.
 
+source [file join [file dirname [file normalize [info script]]] codes.tcl]
+
 namespace eval merge {
+    namespace import ::codes::fail ::codes::slurp
     variable scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
     variable summed {ad as pd ps}
     variable mosfet_models {[np]fet|[np]mos}
     variable capacitor_models {cap_mim}
-}
-
-proc merge::fail {message} {
-    return -code error -errorcode {MERGE} $message
 }
 
 # a number with an optional SPICE scale suffix: {value in base units, suffix as written}
@@ -321,15 +320,10 @@ proc merge::merge {text} {
 }
 
 proc merge::file_to_file {input output} {
-    if {![file exists $input]} {
-        fail "no netlist at $input"
-    }
+    set text [slurp $input netlist]
     if {[file normalize $input] eq [file normalize $output]} {
         fail "the output would overwrite the input"
     }
-    set channel [open $input]
-    set text [read $channel]
-    close $channel
     if {[catch {merge $text} result]} {
         fail "$input: $result"
     }

@@ -19,10 +19,9 @@ set ripple_vpp 0.03
 set ripple_hz 1.1e6
 set sample_rate [expr {2.4e6 / 6}]
 
-if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-    quit "SIGNOFF_DIR is not set"
+if {[catch {codes::run_dir} run_dir]} {
+    quit $run_dir
 }
-set run_dir $::env(SIGNOFF_DIR)
 
 # parameters
 if {[llength $argv] > 1} {
@@ -31,11 +30,6 @@ if {[llength $argv] > 1} {
 if {[llength $argv] == 1} {
     set param_path [file normalize [lindex $argv 0]]
 } else {
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {
-            quit "$name is not set"
-        }
-    }
     set params_dir [file join $run_dir params]
     file mkdir $params_dir
     if {[catch {params::extract $params_dir} param_path]} {

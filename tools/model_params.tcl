@@ -1,9 +1,11 @@
 # usage: tclsh tools/model_params.tcl RUN_DIR   (prints the path of RUN_DIR/params.txt)
 #        tclsh tools/model_params.tcl --figures  (as a signoff command bench, in SIGNOFF_DIR)
 
+source [file join [file dirname [file normalize [info script]]] codes.tcl]
 source [file join [file dirname [file normalize [info script]]] residue.tcl]
 
 namespace eval params {
+    namespace import ::codes::fail ::codes::slurp
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
     # entries of the parameter file, in the order written
@@ -52,10 +54,6 @@ namespace eval params {
     variable notes {}
 }
 
-proc params::fail {message} {
-    return -code error -errorcode {PARAMS} $message
-}
-
 # a number as ngspice prints it, never nan or inf
 proc params::numeric {text} {
     regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text
@@ -71,16 +69,6 @@ proc params::number {text where} {
 # a number as the parameter file holds it
 proc params::file_number {text} {
     regexp {^[+-]?[0-9]+(\.[0-9]+)?([eE][+-]?[0-9]+)?$} $text
-}
-
-proc params::slurp {path what} {
-    if {![file exists $path]} {
-        fail "no $what at $path"
-    }
-    set channel [open $path]
-    set text [::read $channel]
-    close $channel
-    return $text
 }
 
 # record lines of a simulator log, each as {line_number words}
@@ -109,16 +97,6 @@ proc params::fields {words names line_number} {
         dict set result $name [number $value "line $line_number"]
     }
     return $result
-}
-
-proc params::logic {value vdd where} {
-    if {$value < 0.2 * $vdd} {
-        return 0
-    }
-    if {$value > 0.8 * $vdd} {
-        return 1
-    }
-    fail "$where: $value V is not a logic level"
 }
 
 # gain, offset and dac step of residue = gain input - digit dac + offset, on all three bands
@@ -297,16 +275,7 @@ proc params::parse_stage {text} {
     }
     set result [dict create]
     foreach stage {1 2} {
-        set fitted {}
-        foreach point [dict get $points $stage] {
-            set where "line [dict get $point line]"
-            set high [logic [dict get $point high] $vdd $where]
-            set low [logic [dict get $point low] $vdd $where]
-            if {$high && !$low} {
-                fail "$where: H is set while L is not"
-            }
-            lappend fitted [list [dict get $point input] [expr {$high + $low - 1}] [dict get $point residue]]
-        }
+        set fitted [residue::digits [dict get $points $stage] $vdd]
         if {[catch {fit_stage $fitted} fit]} {
             fail "stage $stage: $fit"
         }
@@ -551,16 +520,8 @@ proc params::write {path entries} {
 }
 
 proc params::read {path} {
-    set text [slurp $path "parameter file"]
     set entries [dict create]
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
+    foreach {line_number line words} [codes::data_lines $path "parameter file"] {
         if {[llength $words] != 2} {
             fail "$path line $line_number: cannot read '$line'"
         }
@@ -610,23 +571,16 @@ proc params::simulate {run_dir name header netlist} {
     return $log
 }
 
-proc params::environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set"
-    }
-    return $::env($name)
-}
-
 proc params::extract {run_dir} {
     variable decks
     variable names
     variable root
-    set header [environment SIGNOFF_HEADER]
-    set netlist [environment SIGNOFF_NETLIST]
+    set header [codes::environment SIGNOFF_HEADER]
+    set netlist [codes::environment SIGNOFF_NETLIST]
     file mkdir $run_dir
-    set entries [dict create corner [environment SIGNOFF_CORNER] \
-        vdda_v [number [environment SIGNOFF_VDD] SIGNOFF_VDD]]
-    set temperature [number [environment SIGNOFF_TEMP] SIGNOFF_TEMP]
+    set entries [dict create corner [codes::environment SIGNOFF_CORNER] \
+        vdda_v [number [codes::environment SIGNOFF_VDD] SIGNOFF_VDD]]
+    set temperature [number [codes::environment SIGNOFF_TEMP] SIGNOFF_TEMP]
 
     set other [dict create]
     dict for {deck parser} $decks {
@@ -683,7 +637,7 @@ proc params::extract {run_dir} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {$argv eq "--figures"} {
         if {[catch {
-            set path [params::extract [params::environment SIGNOFF_DIR]]
+            set path [params::extract [codes::run_dir]]
             set entries [params::read $path]
         } message]} {
             puts stderr "params: $message"

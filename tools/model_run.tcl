@@ -4,24 +4,17 @@ namespace eval modelrun {
     variable optional_keys {ripple_vpp ripple_hz seed}
 }
 
+source [file join $modelrun::root tools codes.tcl]
 source [file join $modelrun::root tools model_params.tcl]
-
-proc modelrun::fail {message} {
-    return -code error -errorcode {MODELRUN} $message
-}
-
-proc modelrun::slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+namespace eval modelrun {
+    namespace import ::codes::fail ::codes::slurp
 }
 
 proc modelrun::tail {path} {
     if {![file exists $path]} {
         return ""
     }
-    join [lrange [split [string trim [slurp $path]] \n] end-4 end] "; "
+    join [lrange [split [string trim [slurp $path log]] \n] end-4 end] "; "
 }
 
 # The stimulus is a dict: mode sine with amplitude_v, bin and conversions, or mode levels with
@@ -111,7 +104,7 @@ proc modelrun::run {param_path stimulus run_dir {changes {}}} {
     set compile_log [file join $run_dir compile.log]
     if {[catch {exec iverilog -g2012 -o $image -s model_tb {*}$overrides \
             [file join $root model adc_model.sv] [file join $root model model_tb.sv] \
-            >& $compile_log}] || [regexp -nocase {error} [slurp $compile_log]]} {
+            >& $compile_log}] || [regexp -nocase {error} [slurp $compile_log "compiler output"]]} {
         fail "iverilog failed: [tail $compile_log] (see $compile_log)"
     }
 
@@ -126,7 +119,7 @@ proc modelrun::run {param_path stimulus run_dir {changes {}}} {
 
     set codes {}
     set line_number 0
-    foreach line [split [string trim [slurp $codes_path]] \n] {
+    foreach line [split [string trim [slurp $codes_path codes]] \n] {
         incr line_number
         set code [string trim $line]
         if {![string is integer -strict $code] || $code < 0 || $code > 1023} {

@@ -5,6 +5,7 @@
 source [file join [file dirname [file normalize [info script]]] codes.tcl]
 
 namespace eval residue {
+    namespace import ::codes::fail
     variable stages {1 2}
     variable fewest 8
 
@@ -15,29 +16,15 @@ namespace eval residue {
     variable bands {1 2 2 3}
 }
 
-proc residue::fail {message} {
-    return -code error -errorcode {RESIDUE} $message
-}
-
 # lines "stage S point K input X residue R high H low L", volts; H and L are latch outputs
 proc residue::read_points {path} {
     variable stages
-    if {[catch {codes::slurp $path points} text]} {
-        fail $text
-    }
     set vdd ""
     set raw [dict create]
     foreach stage $stages {
         dict set raw $stage {}
     }
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
+    foreach {line_number line words} [codes::data_lines $path points] {
         if {[lindex $words 0] eq "vdd" && [llength $words] == 2 && [string is double -strict [lindex $words 1]]} {
             set vdd [lindex $words 1]
             continue
@@ -60,6 +47,7 @@ proc residue::read_points {path} {
         if {$index != [llength [dict get $raw $stage]] + 1} {
             fail "line $line_number: point $index of stage $stage out of order"
         }
+        dict set fields line $line_number
         dict lappend raw $stage $fields
     }
     if {$vdd eq ""} {
@@ -68,28 +56,19 @@ proc residue::read_points {path} {
 
     set result [dict create]
     foreach stage $stages {
-        set points {}
-        foreach point [dict get $raw $stage] {
-            set bits {}
-            foreach name {high low} {
-                set value [dict get $point $name]
-                if {$value < 0.2 * $vdd} {
-                    lappend bits 0
-                } elseif {$value > 0.8 * $vdd} {
-                    lappend bits 1
-                } else {
-                    fail "stage $stage: $name at $value V is not a logic level"
-                }
-            }
-            lassign $bits high low
-            if {$high && !$low} {
-                fail "stage $stage: H is set while L is not"
-            }
-            lappend points [list [dict get $point input] [expr {$high + $low - 1}] [dict get $point residue]]
-        }
-        dict set result $stage $points
+        dict set result $stage [digits [dict get $raw $stage] $vdd]
     }
     return $result
+}
+
+# points as {input digit residue}, each digit from its latch outputs H and L
+proc residue::digits {points vdd} {
+    lmap point $points {
+        set where "line [dict get $point line]"
+        set high [codes::bit [dict get $point high] $vdd "$where high"]
+        set low [codes::bit [dict get $point low] $vdd "$where low"]
+        list [dict get $point input] [codes::digit $high $low $where] [dict get $point residue]
+    }
 }
 
 # least squares of residue = gain input + offset - digit reference

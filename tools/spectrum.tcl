@@ -1,13 +1,11 @@
 package require math::fourier
+source [file join [file dirname [file normalize [info script]]] codes.tcl]
 
 namespace eval spectrum {
+    namespace import ::codes::fail
     variable shortest 4096
     variable full_scale_lsb 512.0
     variable top_code 1023
-}
-
-proc spectrum::fail {message} {
-    return -code error -errorcode {SPECTRUM} $message
 }
 
 # power of bins 1 to N/2 in LSB squared (A^2/2 for a sine of amplitude A), with a zero for DC
