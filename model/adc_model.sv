@@ -45,10 +45,8 @@ module adc_model #(
   realtime rise_time;
   realtime high_time;
 
-  real stage1_input;
-  real stage2_input;
-  integer stage1_digit;
-  integer stage2_digit;
+  real stage_input [1:2];
+  integer stage_digit [1:2];
 
   initial begin
     if (phase_a_s <= 0.0 || phase_b < decision_delay || aperture <= 0.0)
@@ -78,48 +76,43 @@ module adc_model #(
     settle = target + (start - target) * (tau > 0.0 ? $exp(-phase / tau) : 0.0);
   endfunction
 
+  // comparators of one stage
+  task automatic decide(input integer stage, input real level);
+    logic high;
+    logic low;
+
+    high = level > comp_high_v;
+    low = level > comp_low_v;
+    if (stage == 1)
+      {d1h, d1l} = {high, low};
+    else
+      {d2h, d2l} = {high, low};
+    stage_digit[stage] = high + low - 1;
+  endtask
+
   // Configuration a starts from zero, because the outputs are held at the common mode while the
   // stage samples. Configuration b starts from the DAC level that C2's plate held in configuration
   // a, since the swap connects that plate to the output.
 
-  // stage 1 amplifies, stage 2 samples it and decides
-  task automatic stage1_to_stage2();
+  // one stage amplifies, the other samples it and decides
+  task automatic amplify(input integer stage, input real gain, input real dac, input real offset,
+                         input real tau_a, input real tau_b);
+    integer other;
     real output_a;
     real output_b;
 
-    output_a = settle(residue(stage1_gain, stage1_dac_v, stage1_offset_v, stage1_input, stage1_digit),
-                      0.0, stage1_tau_a_s, phase_a_s);
+    other = 3 - stage;
+    output_a = settle(residue(gain, dac, offset, stage_input[stage], stage_digit[stage]),
+                      0.0, tau_a, phase_a_s);
 
     #(decision_delay);
-    d2h = output_a > comp_high_v;
-    d2l = output_a > comp_low_v;
-    stage2_digit = d2h + d2l - 1;
+    decide(other, output_a);
 
     #(phase_b - decision_delay);
-    output_b = settle(residue(stage1_gain, stage1_dac_v, stage1_offset_v, stage1_input, stage1_digit),
-                      stage1_digit * stage1_dac_v, stage1_tau_b_s, phase_b_s);
-    // C1 and C2 of stage 2 average the two results
-    stage2_input = 0.5 * (output_a + output_b) + noise_sample_v * normal();
-  endtask
-
-  // stage 2 amplifies, stage 1 samples it and decides
-  task automatic stage2_to_stage1();
-    real output_a;
-    real output_b;
-
-    output_a = settle(residue(stage2_gain, stage2_dac_v, stage2_offset_v, stage2_input, stage2_digit),
-                      0.0, stage2_tau_a_s, phase_a_s);
-
-    #(decision_delay);
-    d1h = output_a > comp_high_v;
-    d1l = output_a > comp_low_v;
-    stage1_digit = d1h + d1l - 1;
-
-    #(phase_b - decision_delay);
-    output_b = settle(residue(stage2_gain, stage2_dac_v, stage2_offset_v, stage2_input, stage2_digit),
-                      stage2_digit * stage2_dac_v, stage2_tau_b_s, phase_b_s);
-    // C1 and C2 of stage 1 average the two results
-    stage1_input = 0.5 * (output_a + output_b) + noise_sample_v * normal();
+    output_b = settle(residue(gain, dac, offset, stage_input[stage], stage_digit[stage]),
+                      stage_digit[stage] * dac, tau_b, phase_b_s);
+    // C1 and C2 of the other stage average the two results
+    stage_input[other] = 0.5 * (output_a + output_b) + noise_sample_v * normal();
   endtask
 
   // Stage 1 has no sample-and-hold in front of it, so its capacitors take the input aperture_s
@@ -129,14 +122,12 @@ module adc_model #(
     if (high_time <= 0.0)
       $fatal(1, "adc_model: a conversion started before a whole clock high time was seen");
     #(high_time + decision_delay - aperture);
-    stage1_input = vin + noise_sample_v * normal();
+    stage_input[1] = vin + noise_sample_v * normal();
   endtask
 
   task automatic decide_input();
     #(decision_delay);
-    d1h = vin > comp_high_v;
-    d1l = vin > comp_low_v;
-    stage1_digit = d1h + d1l - 1;
+    decide(1, vin);
   endtask
 
   // clock high time
@@ -158,7 +149,7 @@ module adc_model #(
         join_none
       else
         fork
-          stage1_to_stage2();
+          amplify(1, stage1_gain, stage1_dac_v, stage1_offset_v, stage1_tau_a_s, stage1_tau_b_s);
         join_none
     end
   end
@@ -172,7 +163,7 @@ module adc_model #(
         join_none
       else
         fork
-          stage2_to_stage1();
+          amplify(2, stage2_gain, stage2_dac_v, stage2_offset_v, stage2_tau_a_s, stage2_tau_b_s);
         join_none
     end
   end
