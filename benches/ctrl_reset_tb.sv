@@ -1,15 +1,13 @@
 `timescale 1ns / 1ps
 module ctrl_reset_tb;
 
-  localparam real clock_period = 416.667;
   localparam int detail_limit = 10;
 
-  logic clk = 1'b0;
   logic rst_n = 1'b1;
   real vin = 0.123;
-  real vdda = 1.8;
+  logic soc, d1h, d1l, d2h, d2l;
 
-  always #(clock_period / 2) clk = ~clk;
+  `include "ctrl_bench.svh"
 
   logic model_soc, model_d1h, model_d1l, model_d2h, model_d2l;
 
@@ -20,20 +18,11 @@ module ctrl_reset_tb;
 
   // every input of the control is unknown until the first reset and while reset is asserted
   logic armed = 1'b0;
-  logic soc, d1h, d1l, d2h, d2l;
   assign soc = (armed && rst_n) ? model_soc : 1'bx;
   assign d1h = (armed && rst_n) ? model_d1h : 1'bx;
   assign d1l = (armed && rst_n) ? model_d1l : 1'bx;
   assign d2h = (armed && rst_n) ? model_d2h : 1'bx;
   assign d2l = (armed && rst_n) ? model_d2l : 1'bx;
-
-  logic [9:0] code;
-  logic valid;
-
-  adc_ctrl dut (
-    .clk(clk), .rst_n(rst_n), .soc(soc), .d1h(d1h), .d1l(d1l), .d2h(d2h), .d2l(d2l),
-    .code(code), .valid(valid)
-  );
 
   int unknown = 0;
   int valid_pulses = 0;

@@ -1,7 +1,6 @@
 `timescale 1ns / 1ps
 module ctrl_tb;
 
-  localparam real clock_period = 416.667;
   localparam real lsb = 1.2 / 1024;
   localparam real vref = 0.6;
   localparam real decide_window = 50.0;
@@ -9,19 +8,16 @@ module ctrl_tb;
   localparam int random_conversions = 200;
   localparam int detail_limit = 10;
 
-  logic clk = 1'b0;
   logic rst_n = 1'b0;
   real vin = 0.0;
-  real vdda = 1.8;
+  logic soc, d1h, d1l, d2h, d2l;
 
-  always #(clock_period / 2) clk = ~clk;
+  `include "ctrl_bench.svh"
 
   // model, with the digits replaced by the testbench's own in the direct phase
-  logic soc;
   logic model_d1h, model_d1l, model_d2h, model_d2l;
   logic bench_d1h = 1'b0, bench_d1l = 1'b0, bench_d2h = 1'b0, bench_d2l = 1'b0;
   logic direct = 1'b0;
-  logic d1h, d1l, d2h, d2l;
 
   adc_model model (
     .vin(vin), .vdda(vdda), .clk(clk), .rst_n(rst_n), .soc(soc),
@@ -33,14 +29,6 @@ module ctrl_tb;
   assign d1l = direct ? bench_d1l : model_d1l;
   assign d2h = direct ? bench_d2h : model_d2h;
   assign d2l = direct ? bench_d2l : model_d2l;
-
-  logic [9:0] code;
-  logic valid;
-
-  adc_ctrl dut (
-    .clk(clk), .rst_n(rst_n), .soc(soc), .d1h(d1h), .d1l(d1l), .d2h(d2h), .d2l(d2l),
-    .code(code), .valid(valid)
-  );
 
   // reference decode of the eleven digits taken, straight from the correction equation
   int digits[1:11];
@@ -262,21 +250,25 @@ module ctrl_tb;
 
   // sequence, with a limit on clock periods in case VALID never comes
   int limit;
-  initial begin
-    $timeformat(-9, 1, " ns", 0);
-    #1;
-    vin = stimulus[0];
-    limit = (stimulus.size() + direct_conversions + 10) * 6;
-    #(3.3 * clock_period) rst_n = 1'b1;
 
+  task automatic await_conversions(input int count);
     fork
-      wait (conversions == stimulus.size());
+      wait (conversions == count);
       begin
         repeat (limit) @(posedge clk);
         stalls = 1;
       end
     join_any
     disable fork;
+  endtask
+
+  initial begin
+    $timeformat(-9, 1, " ns", 0);
+    #1;
+    vin = stimulus[0];
+    limit = (stimulus.size() + direct_conversions + 10) * 6;
+    #(3.3 * clock_period) rst_n = 1'b1;
+    await_conversions(stimulus.size());
 
     // restart with the testbench's own digits
     #(clock_period / 3) rst_n = 1'b0;
@@ -285,15 +277,7 @@ module ctrl_tb;
     period = 5;
     direct = 1'b1;
     #(2.5 * clock_period) rst_n = 1'b1;
-
-    fork
-      wait (conversions == stimulus.size() + direct_conversions);
-      begin
-        repeat (limit) @(posedge clk);
-        stalls = 1;
-      end
-    join_any
-    disable fork;
+    await_conversions(stimulus.size() + direct_conversions);
 
     if (stalls) detail("the run stopped at its limit of clock periods");
     $display("code_errors = %0d", code_errors);

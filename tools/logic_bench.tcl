@@ -100,7 +100,7 @@ proc logic::simulate {run_dir name sources} {
     variable root
     set image [file join $run_dir $name.vvp]
     set paths [lmap source $sources {file join $root $source}]
-    if {[catch {exec iverilog -g2012 -I $run_dir -o $image {*}$paths 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -I $run_dir -I [file join $root benches] -o $image {*}$paths 2>@1} message]} {
         fail "iverilog failed on $name: $message"
     }
     set status [catch {exec vvp -n $image 2>@1} output]
