@@ -7,9 +7,9 @@
 * CLK at 45% duty puts stage 2's configuration a (P2) in the short half
 .param period=416.6667n duty=0.45 powered=1 ripple_amp=0 ripple_phase=0 ripple_step=0
 
-* Three periods run ahead of the first conversion, as in the stage bench. With one, the fitted
-* gains at ss_cold moved by up to 0.03% and the offsets by up to 0.11 mV.
-.param first={10n + 3*period}
+* One period runs ahead of the first conversion, as in the stage bench. The amplifier outputs
+* start at VCM, so three periods fit the same gains at ss_cold within 0.002%.
+.param first={10n + period}
 .param release={first - period/2}
 
 * Stops once stage 2's C2 holds its eighth residue, in P3 of the second conversion's period 4,

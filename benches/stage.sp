@@ -6,7 +6,7 @@
 
 * CLK at 45% duty puts stage 2's configuration a (P2) in the short half
 .param period=416.6667n duty=0.45 powered=1 ripple_amp=0 ripple_phase=0 ripple_step=0
-.param first={10n + 3*period}
+.param first={10n + period}
 .param release={first - period/2}
 .param lsb={1.2/1024}
 
@@ -45,10 +45,10 @@ save v(d1h) v(d1l) v(d2h) v(d2l) v(vddd) v(xadc.s1p) v(xadc.s1n) v(xadc.s2p) v(x
 + v(xadc.xs2.xcore.xsc_plate2p) v(xadc.xs2.xcore.xsc_sum2p) v(xadc.xs2.xcore.xsc_plate2n) v(xadc.xs2.xcore.xsc_sum2n)
 + v(xadc.xs1.xcore.xsc_plate1p) v(xadc.xs1.xcore.xsc_sum1p) v(xadc.xs1.xcore.xsc_plate1n) v(xadc.xs1.xcore.xsc_sum1n)
 + v(xadc.xs1.xcore.xsc_plate2p) v(xadc.xs1.xcore.xsc_sum2p) v(xadc.xs1.xcore.xsc_plate2n) v(xadc.xs1.xcore.xsc_sum2n)
-* The settling fit needs the default truncation-error tolerance. At trtol 14 the trapezoidal
-* steps rang by 0.2 mV after a phase edge in two of ten ff_hot samples, and the fit found no
-* exponential tail.
-option trtol=7
+* The settling fit needs a tighter truncation-error tolerance than the converter benches. At
+* trtol 14 the trapezoidal steps rang by 0.2 mV after a phase edge in two of ten ff_hot samples,
+* and the fit found no exponential tail. At 10 every sample fits, with the figures of trtol 7.
+option trtol=10
 tran 0.5n $&tstop 0 2n
 
 * differential voltage across each capacitor and at each output
