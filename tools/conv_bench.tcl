@@ -33,7 +33,7 @@ if {[catch {exec ngspice -b $run_path > $log_path 2>@1} message]} {
 if {[catch {codes::slurp $log_path "simulator output"} log]} {
     quit $log
 }
-if {[regexp -line {^.*(Error|error:|Timestep too small|singular matrix).*$} $log bad]} {
+if {[regexp -line {^.*(Error|error:|Timestep too small|singular matrix|aborted|failed!).*$} $log bad]} {
     quit "ngspice reported '[string trim $bad]', see $log_path"
 }
 

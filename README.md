@@ -87,8 +87,8 @@ into build/plotenv. `.ci/run` installs what is missing from Debian and runs `mak
 | model/ | the real-number SystemVerilog model of the converter and its testbench |
 | flow/ | the OpenROAD flow of adc_ctrl on sky130hd: configuration, constraints and the script that runs it and reads its reports |
 | synth/ | Yosys script onto sky130_fd_sc_hd and the Tcl writer of spice/adc_seq.sp in the kit's port order |
-| benches/ | ngspice decks, one for each row, with harness.sp, held.sp and record.sp shared by the converter benches; the model's block decks (model_stage.sp, model_amp.sp); the control's testbenches |
-| tools/ | Tcl scripts: code errors (codes.tcl, conv_bench.tcl), code spread (ripple_post.tcl), residue fit (residue.tcl), finger merging of extracted netlists (merge_fingers.tcl), the model's parameters (model_params.tcl), runs (model_run.tcl), spectrum (spectrum.tcl) and bench (model_bench.tcl), and the control's bench (logic_bench.tcl) |
+| benches/ | ngspice decks, one for each row, with harness.sp, held.sp and record.sp shared by the converter benches; the model's block decks (model_stage.sp, model_amp.sp); the control's testbenches, which share their clock and instance through ctrl_bench.svh |
+| tools/ | Tcl scripts: code errors and the file, environment and failure procs that the others share (codes.tcl), the conversion bench (conv_bench.tcl), code spread (ripple_post.tcl), residue fit (residue.tcl), finger merging of extracted netlists (merge_fingers.tcl), the model's parameters (model_params.tcl), runs (model_run.tcl), spectrum (spectrum.tcl) and bench (model_bench.tcl), and the control's bench (logic_bench.tcl) |
 | tests/ | tcltest suites, their cases in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | adc.toml and core.toml, the locked adc.limits.toml and core.limits.toml, and pending, the list of everything not met or not built |
 | crossings/, checks/ | configurations outside CI: the crossings, and the transient accuracy check |
