@@ -615,13 +615,12 @@ startup, clockgen and stage benches once at each corner, without mismatch, again
 limits. The residue gain row is judged at nominal here and not across the mismatch run. Results
 are left in ``build/signoff/crossings``.
 
-The crossings were not rerun after the converter benches started the amplifiers' outputs at VCM
-(commit 4ca4b2f), which also moves the stage bench's start. The figures below are from one ``make
-crossings`` on the schematic of the final design, at commit c4a2549 with the stage bench reading the capacitors inside stage_core. It ended SIGNOFF
-PASS crossings: all nine rows were met at all four crossings. The run took 9.8 minutes and 25.3
-CPU-minutes with three simulations at once. At every crossing the stage bench reached its
-operating point only through ngspice's transient fallback, which the run reports as a note; the
-residue figures come from the transient that follows.
+The figures below are from one ``make crossings`` on the schematic of the final design, at commit
+726c7ad, with the amplifiers' outputs started at VCM and the stage bench starting one period in. It
+ended SIGNOFF PASS crossings: all nine rows were met at all four crossings. The run took 7.1
+minutes and 18.0 CPU-minutes with three simulations at once. At every crossing the stage bench
+reached its operating point only through ngspice's transient fallback, which the run reports as
+a note; the residue figures come from the transient that follows.
 
 Amplifier
 ~~~~~~~~~
@@ -784,7 +783,7 @@ The stage bench, without mismatch, gives the larger residue gain error of the tw
    * - ff_hot_lowv
      - 0.036 %
    * - ss_hot_lowv_rclow
-     - 0.038 %
+     - 0.037 %
    * - ff_cold_highv_rchigh
      - 0.020 %
 
