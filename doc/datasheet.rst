@@ -30,7 +30,7 @@ redundant-sign-digit correction.
    * - Power at tt, references excluded
      - 1.62 mW (extracted core, schematic elsewhere)
    * - SNDR at the worst corner, near-Nyquist full-scale input
-     - 59.87 dB at ff_hot (model), ENOB 9.65 bits
+     - 59.88 dB at ff_hot (model), ENOB 9.65 bits
    * - Walden figure of merit at tt
      - 4.8 pJ per conversion step
    * - Drawn stage core
@@ -160,7 +160,7 @@ of each stage at least 101 ns to settle.
 Performance
 -----------
 
-The figures come from the clean-clone sign-off at commit 9f53b0c (``bash .ci/run``, which runs
+The figures come from the clean-clone sign-off at commit 9a701f1 (``bash .ci/run``, which runs
 ``signoff run signoff/adc.toml`` and ``signoff run signoff/core.toml``). Extracted marks a
 transistor simulation in which the stage core is the drawn layout's extraction and every other
 block its schematic, with junction areas and estimated wire loads; extracted leaves marks the
@@ -202,7 +202,7 @@ OTA's drawn leaves alone; schematic marks a block simulated from its schematic o
      - extracted
    * - PCEA residue gain error, 10 mismatch samples (residue_gain)
      - 0.1%
-     - 0.032 to 0.046%
+     - 0.033 to 0.045%
      - 0.038 to 0.054%
      - 0.022 to 0.038%
      - extracted
@@ -210,7 +210,7 @@ OTA's drawn leaves alone; schematic marks a block simulated from its schematic o
      - 0.04 mV
      - 0.031 to 0.048 mV
      - 0.029 to 0.046 mV
-     - 0.028 to 0.061 mV
+     - 0.029 to 0.062 mV
      - extracted
    * - OTA DC gain, loaded by the next stage (ota_gain)
      - 80 dB
@@ -274,19 +274,19 @@ OTA's drawn leaves alone; schematic marks a block simulated from its schematic o
      - schematic
    * - SNDR, -0.5 dBFS at 199.1 kHz, 4096 conversions (model_sndr)
      - 58 dB at the worst corner
-     - 60.32 dB
+     - 60.34 dB
      - 60.41 dB
-     - 59.87 dB
+     - 59.88 dB
      - model
    * - SFDR, same record (model_sfdr_slow, stretch, at ss_cold)
      - 70 dB
-     - 82.64 dB
-     - 80.69 dB
-     - 84.64 dB
+     - 82.82 dB
+     - 80.99 dB
+     - 84.63 dB
      - model
    * - Spur of 30 mVpp 1.1 MHz on VDDA (model_ripple_spur, stretch)
      - -70 dBFS
-     - -95.79 dBFS
+     - -95.19 dBFS
      - -94.79 dBFS
      - -88.80 dBFS
      - model
@@ -309,7 +309,7 @@ OTA's drawn leaves alone; schematic marks a block simulated from its schematic o
      -
      - routed layout
 
-The model's SNDR is within 2.1 dB of the 61.5 dB that quantization alone gives at this amplitude.
+The model's SNDR is within 1.6 dB of the 61.5 dB that quantization alone gives at this amplitude.
 Its noise is an estimate: ngspice has no periodic noise analysis and its devices make no noise in
 a transient, so the model takes the noise of one amplification from a ``.noise`` analysis of the
 OTA and its switches in the amplifying configuration, and kT/C for each sample. The residue fit's
@@ -333,8 +333,9 @@ common-mode feedback and capacitor network; the converter holds two. The compara
 logic, clock generator, bias, reference network with its 30 pF of decoupling, input multiplexer,
 sequencer and control are not drawn, so the converter's area is not given.
 
-The sign-off that produces these figures (``bash .ci/run``) took 179 CPU-minutes and 31.5 minutes
-on 8 cores, against the 150 CPU-minutes budgeted; doc/measurements.rst gives each bench's share.
+The sign-off that produces these figures (``bash .ci/run``) took 140 CPU-minutes of user time and
+20.4 minutes on 8 cores, within the 150 CPU-minutes budgeted; doc/measurements.rst gives each
+bench's share.
 
 Plots
 -----

@@ -239,7 +239,7 @@ Settling fit found no tail at trtol 14
    stopped with no exponential settling in one phase: the trapezoidal steps, longer at the looser
    tolerance, rang by 0.2 mV after the phase edge, so the three samples of the tail were not
    monotonic. The stage bench sets ``trtol=7`` again before its transient; sample 7 then fitted
-   with a gain error of 0.038%.
+   with a gain error of 0.038%. It now sets ``trtol=10``, at which all ten ff_hot samples fit.
 
 Model fault stopped the parameter extraction
    The first two slips planted to move a model figure (VBNC's resistor at a tenth of its length,
@@ -262,3 +262,15 @@ Sequencer flip-flop on the wrong edge at looser tolerances
    in the ripple bench at tt a flip-flop of adc_seq changed state on the wrong clock edge, so SOC
    came in period 5. ``trtol=20`` did the same in the accuracy run at tt, with five decisions
    changed. Neither is used; ``trtol=14`` keeps a margin of about 1.4 to the failing setting.
+
+Sign-off over its CPU budget
+   The first sign-off with the model and the control took 179 CPU-minutes against 150 (commit
+   9f53b0c, host shared). Three attempts cut it. ``trtol=14`` for every simulation, and the
+   amplifiers' outputs started at VCM so that conv, ripple, power and the accuracy check begin one
+   period in instead of three, saved about 20 CPU-minutes before that sign-off. The stage bench and the model's stage
+   run now begin one period in as well, and the stage bench runs at ``trtol=10``, which still
+   fits every ff_hot sample; at tt this takes 20% of the Newton iterations off a stage run. A
+   larger step cap did little: 4 ns and 8 ns saved 4 to 5% of the iterations, moved the settling
+   time constants by 1%, and 8 ns with the shorter start broke the stage fit. The clean-clone
+   sign-off at commit 9a701f1 took 140 CPU-minutes. conv, ripple, startup, power, flow and half
+   the stage runs still exceed their own shares (doc/measurements.rst, CPU time).

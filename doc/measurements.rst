@@ -16,8 +16,8 @@ in ``signoff/adc.toml``). The converter benches give a step limit of 2 ns, start
 point with reset held (``benches/held.sp``), set each CMFB control node to VBN from an operating
 point of the bias and both amplifiers' outputs to VCM, release reset 160 ns before the first
 conversion and start it one clock period after time zero (0.43 us). The stage bench and the model's
-stage deck start their first conversion three periods in, and the stage bench keeps the default
-``trtol`` of 7 for its settling fit. The startup bench alone ramps the supplies from 0 V.
+stage deck do the same with reset released half a period before, and the stage bench runs at
+``trtol=10`` for its settling fit. The startup bench alone ramps the supplies from 0 V.
 
 Where the time went
 -------------------
@@ -108,12 +108,12 @@ phase for the settling fit.
 CPU time
 --------
 
-The clean-clone sign-off at commit 9f53b0c ran on a host of 8 cores (AMD EPYC, ``nproc`` 8, one
-thread a core) in 31.5 minutes of wall time and 179.3 CPU-minutes of user time for the whole of
-``.ci/run``, while two more simulations of another checkout ran beside it, so that 10 runs
-shared the 8 cores for most of the time. Each bench's time below is the wall time of its runs
-within that sign-off, from the times of the files in its run folders, and reads high by about
-the 18% by which their sum exceeds the user time. ``make accuracy`` on the same host, the
+The clean-clone sign-off at commit 9a701f1 ran alone on a host of 8 cores (AMD EPYC, ``nproc``
+8, one thread a core) in 20.4 minutes of wall time and 140.1 CPU-minutes of user time (1.1 of
+system time) for the whole of ``.ci/run``, builds and unit tests included. Each bench's time
+below is the wall time of its runs within that sign-off, from the times of the files in its run
+folders. Up to eight runs shared the host's memory, so a run alone is faster: conv at tt took
+10.6 minutes alone on the same host against 11.9 within the sign-off. ``make accuracy``, the
 reference run for comparing hosts, took 5.6 CPU-minutes on the same host at ``trtol=14`` before
 the shorter start.
 
@@ -129,73 +129,80 @@ the shorter start.
    * - conv, with its model part
      - 3
      - 40.4 us
-     - 54.0
-     - 18.3 min
+     - 35.1
+     - 11.9 min (tt)
      - 30 (10 a corner)
    * - ripple
      - 3
      - 40.4 us
-     - 45.1
-     - 16.0 min
+     - 30.3
+     - 10.6 min (ss_cold)
      - 30 (10 a corner)
    * - stage
      - 30
-     - 5.95 us
-     - 83.1
-     - 3.6 min
+     - 5.1 us
+     - 44.7
+     - 1.78 min (tt)
      - 45 (1.5 a run)
    * - model, and its fault at three corners
      - 6
      - block decks and 8192 model conversions
-     - 7.3 and 4.1 wall
-     - 2.5 min
+     - 5.3 and 4.3
+     - 1.9 min
      - 18
    * - startup
      - 3
      - 6 us
-     - 7.6
-     - 2.6 min
+     - 5.5
+     - 2.0 min
      - 1 a run
    * - power
      - 1
      - 7.9 us
-     - 2.7
-     - 2.7 min
+     - 2.2
+     - 2.2 min
      - 1
    * - comp
      - 30
      - 22 trials of 30 ns
-     - 6.5
-     - 0.2 min
+     - 6.1
+     - 0.24 min
      - 1 a run
    * - clockgen, and its fault at three corners
      - 6
      - 2 x 1.3 us
-     - 2.7 and 1.5 wall
-     - 1.1 min
+     - 2.1 and 1.8
+     - 0.75 min
      - 1 a run
    * - flow, logic and its fault
      - 3
      -
-     - 2.2
-     - 2.2 min
-     - 
-   * - ota, boost
-     - 6
+     - 1.7
+     - 1.7 min
+     - 1
+   * - ota, boost, core
+     - 9
      - ac
-     - 0.5
-     - 0.1 min
+     - 0.8
+     - 0.25 min
      - 1 a run
 
-The whole misses the 150 CPU-minutes of the budget by 29, and conv, ripple and stage miss their
-own budgets; the stage bench's share grew when it went back to ``trtol=7`` (doc/failures.rst,
-"Settling fit found no tail at trtol 14"). What costs it is the converter itself: about 690
-MOSFETs at reltol 1e-4, and 30 stage runs of two conversions each for the mismatch run. Against
-the sign-off before the model and the control were added (172 CPU-minutes without them), the
-shorter start and ``trtol=14`` saved about 20 CPU-minutes, and the model bench, conv's model part,
-the model fault and the flow added about 27. The longest single run reached 18 minutes of wall
-time with the host overloaded, against 15 allowed. On 2 cores the whole would take about 90
-minutes, inside CI's 120.
+The whole is within the 150 CPU-minutes of the budget, and within 30 minutes on 8 cores. On 2
+cores it would take about 75 minutes, inside CI's 120. Several benches still miss their own
+shares: conv takes 11.3 to 11.9 minutes a corner against 10, ripple 10.6 at ss_cold against 10,
+15 of the 30 stage runs 1.51 to 1.78 minutes against 1.5, and startup (1.7 to 2.0 minutes),
+power (2.2) and flow (1.7) against 1. The architecture set these shares for a converter twice as
+fast a simulated microsecond as the first cut. Alone, the converter's transient now runs at
+about 0.22 CPU-minutes a simulated microsecond, against 0.38 for the first cut; conv's share
+needs about 0.2, startup's 0.17 and power's 0.13. What costs it is about 690 MOSFETs at reltol
+1e-4. The stage bench takes about 800 time points a clock period, three quarters of them within
+10 ns of a phase edge, where the stage logic's gates switch one after another.
+
+Against the sign-off at commit 9f53b0c (179 CPU-minutes with the host shared), the stage bench
+and the model's stage run now start the first conversion one period in, as the converter benches
+do, and the stage bench runs at ``trtol=10`` instead of 7. Together they take 20% of the Newton
+iterations off a stage run (62,522 to 50,053 at tt) with the same gain errors and rms residuals
+within 0.001% and 0.001 mV (doc/failures.rst, "Sign-off over its CPU budget").
 
 Transistor count
 ----------------
@@ -318,11 +325,13 @@ started the amplifiers' outputs at VCM:
      - 4.2 to 4.9, 3.1 to 3.6 ns
      - 3.5 to 3.9, 2.1 to 2.4 ns
 
-The worst residue gain error is 0.058% (ss_cold, sample 5). In the sign-off at commit 9f53b0c,
-with the outputs starting at VCM and the bench at ``trtol=7``, the worse stage's gain error spans
-0.032 to 0.046%, 0.038 to 0.054% and 0.022 to 0.038% at tt, ss_cold and ff_hot, and its rms
-residual 0.031 to 0.048, 0.029 to 0.046 and 0.028 to 0.061 mV; the start at VCM removed the
-excess of the first conversion at ss_cold (0.142 mV before). The OTA bench's predicted time
+The worst residue gain error is 0.058% (ss_cold, sample 5). In the sign-off at commit 9a701f1,
+with the outputs starting at VCM, the first conversion one period in and the bench at
+``trtol=10``, the worse stage's gain error spans 0.033 to 0.045%, 0.038 to 0.054% and 0.022 to
+0.038% at tt, ss_cold and ff_hot, and its rms residual 0.031 to 0.048, 0.029 to 0.046 and 0.029
+to 0.062 mV. The start at VCM removed the excess of the first conversion at ss_cold (0.142 mV
+before). The sign-off at commit 9f53b0c, which started three periods in at ``trtol=7``, gave the
+same ranges within 0.001% and 0.001 mV. The OTA bench's predicted time
 constant, 4.27 ns at tt, lies within 10% of stage 2's configuration b in the transient (3.4 to
 4.2 ns over the samples); stage 2's configuration a drives C1 and C2 of stage 1 and is slower.
 
@@ -346,7 +355,7 @@ C1 and C2 tracking it through a 2 kohm source, thresholds from refnet and the la
 the clock generator, over the stage's whole input span of ±0.6 V to 1.2 mV. Without mismatch
 both trip points sit 2.9 to 4.1 mV outside their thresholds at every corner. Across the 10
 mismatch samples the worst error is 25.2, 27.5 and 24.0 mV at tt, ss_cold and ff_hot (sigma about
-10 mV, sign-off at commit 9f53b0c), against the 60 mV of row comp_threshold. In the
+10 mV, sign-off at commit 9a701f1), against the 60 mV of row comp_threshold. In the
 converter, where the previous stage's output drifts open loop after its feedback switches open,
 stage 1 decided at -0.092 V and +0.115 V in one sample at ff_hot, 58 and 35 mV from its
 thresholds.
@@ -404,7 +413,7 @@ supply rejection) and ``benches/comp.sp`` (trip points). The noise is an estimat
 of the OTA and switches in the amplifying configuration, integrated from 1 kHz to 10 GHz and
 referred to the input by the stage gain, plus kT/C of the sampled capacitors at the corner's
 temperature, because ngspice has no periodic noise analysis. Parameters from the clean-clone
-sign-off at commit 9f53b0c:
+sign-off at commit 9a701f1:
 
 .. list-table::
    :header-rows: 1
@@ -414,21 +423,21 @@ sign-off at commit 9f53b0c:
      - ss_cold
      - ff_hot
    * - stage 1 gain, offset, DAC step
-     - 2.000690, +12.2 µV, 0.599857 V
-     - 2.000880, -6.7 µV, 0.600008 V
-     - 2.000513, +17.7 µV, 0.599773 V
+     - 2.000685, +11.6 µV, 0.599857 V
+     - 2.000877, -9.5 µV, 0.600006 V
+     - 2.000527, +18.7 µV, 0.599779 V
    * - stage 2 gain, offset, DAC step
-     - 2.000301, -1.6 µV, 0.599728 V
-     - 2.000370, +0.4 µV, 0.599823 V
-     - 2.000156, +2.2 µV, 0.599655 V
+     - 2.000319, -1.4 µV, 0.599736 V
+     - 2.000395, +1.8 µV, 0.599835 V
+     - 2.000164, +1.6 µV, 0.599656 V
    * - tau a and b, stage 1 and stage 2
-     - 4.50, 3.08, 5.36, 3.83 ns
-     - 5.64, 3.98, 6.43, 4.68 ns
-     - 3.83, 2.74, 4.68, 3.32 ns
+     - 4.50, 3.10, 5.36, 3.83 ns
+     - 5.63, 4.03, 6.42, 4.67 ns
+     - 3.83, 2.68, 4.69, 3.33 ns
    * - shortest phase of configuration a and b
      - 122.8, 54.7 ns
      - 106.3, 66.4 ns
-     - 136.1, 43.9 ns
+     - 136.1, 44.1 ns
    * - comparator trip points
      - ±152.9 mV
      - ±154.1 mV
@@ -462,20 +471,20 @@ record adds the specification's 30 mVpp at 1.1 MHz on VDDA, which folds exactly 
      - Ripple spur
      - CPU
    * - tt
-     - 60.32 dB
-     - 82.64 dB
-     - -95.79 dBFS
-     - 2.4 min
+     - 60.34 dB
+     - 82.82 dB
+     - -95.19 dBFS
+     - 1.7 min
    * - ss_cold
      - 60.41 dB
-     - 80.69 dB
+     - 80.99 dB
      - -94.79 dBFS
-     - 2.5 min
+     - 1.9 min
    * - ff_hot
-     - 59.87 dB
-     - 84.64 dB
+     - 59.88 dB
+     - 84.63 dB
      - -88.80 dBFS
-     - 2.4 min
+     - 1.7 min
 
 Quantization alone gives 61.46 dB at this amplitude (the ideal parameter file of
 ``tests/cases/model_ideal.params``). ff_hot is the worst corner, with the most noise.

@@ -26,7 +26,7 @@ each corner. doc/datasheet.rst describes the IP for integration.
 
 ## Results
 
-Every figure below is from one clean-clone run of `bash .ci/run` at commit 9f53b0c, which ran
+Every figure below is from one clean-clone run of `bash .ci/run` at commit 9a701f1, which ran
 `signoff run signoff/adc.toml` (SIGNOFF OPEN, on the project row residue_fit alone) and `signoff
 run signoff/core.toml` (SIGNOFF PASS). Only a last line of SIGNOFF PASS means signed off.
 Extracted marks a transistor simulation with the stage core extracted and every other block its
@@ -39,15 +39,15 @@ every figure with its source.
 | conv_typical, conv_corners: worst level after the endpoint fit | 1 LSB tt, 2 LSB | 0 LSB | 0 LSB | 0 LSB | extracted |
 | ripple_spread | 2 LSB | 0 | 0 | 0 | extracted |
 | power | 3.2 mW | 1.62 mW | | | extracted |
-| residue_gain, 10 mismatch samples | 0.1% | 0.032 to 0.046% | 0.038 to 0.054% | 0.022 to 0.038% | extracted |
-| residue_fit (project row, open) | 0.04 mV | 0.031 to 0.048 mV | 0.029 to 0.046 mV | 0.028 to 0.061 mV | extracted |
+| residue_gain, 10 mismatch samples | 0.1% | 0.033 to 0.045% | 0.038 to 0.054% | 0.022 to 0.038% | extracted |
+| residue_fit (project row, open) | 0.04 mV | 0.031 to 0.048 mV | 0.029 to 0.046 mV | 0.029 to 0.062 mV | extracted |
 | ota_gain, ota_phase_margin | 80 dB, 60° | 92.4 dB, 86.4° | 97.2 dB, 90.8° | 84.0 dB, 85.1° | extracted leaves |
 | cmfb_phase_margin, booster_phase_margin | 45° | 91.2°, 77.1° | 97.2°, 77.3° | 90.2°, 77.1° | extracted leaves |
 | core_phase_margin (signoff/core.toml) | 60° | 86.4° | 90.9° | 85.1° | extracted |
 | bias_startup, cmfb_startup | 10 µs | 2.1, 2.3 µs | 3.4, 3.1 µs | 1.9, 2.3 µs | extracted |
-| model_sndr | 58 dB | 60.32 dB | 60.41 dB | 59.87 dB | model |
+| model_sndr | 58 dB | 60.34 dB | 60.41 dB | 59.88 dB | model |
 | model_agreement | 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and extracted |
-| model_sfdr_slow, model_ripple_spur (stretch) | 70 dB, -70 dBFS | 82.6 dB, -95.8 dBFS | 80.7 dB, -94.8 dBFS | 84.6 dB, -88.8 dBFS | model |
+| model_sfdr_slow, model_ripple_spur (stretch) | 70 dB, -70 dBFS | 82.8 dB, -95.2 dBFS | 81.0 dB, -94.8 dBFS | 84.6 dB, -88.8 dBFS | model |
 | logic_bench, logic_coverage, logic_reset | 0, 1000, 0 | 0, 2864, 0 | | | RTL with the model |
 | flow_violations, setup and hold slack with a 5% derate | 0, 0 ns | 0; slow 187.83 and 0.365 ns, fast 187.98 and 0.162 ns | | | routed layout |
 | clockgen_delay, clockgen_gap (project rows) | 45 to 80 ns, 2 ns | 59.7, 3.64 ns | 74.1, 4.74 ns | 47.8, 2.60 ns | schematic |
@@ -116,5 +116,6 @@ rising edges of periods 1 to 5.
 
 signoff/pending lists what is open, and CI prints it. The rms residual of the residue fit misses
 its 0.04 mV project row at ff_hot, because stage 1's first point of each conversion is read while
-the input bus is still settling (doc/failures.rst). The whole sign-off takes 179 CPU-minutes
-against the 150 of its budget (doc/measurements.rst).
+the input bus is still settling (doc/failures.rst). The whole sign-off takes 140 CPU-minutes,
+within the 150 of its budget, but conv, ripple, power, startup and the longest stage runs
+exceed their own shares of it (doc/measurements.rst).
