@@ -132,6 +132,10 @@ Stage points scatter about the fit (open)
    in the hold of period 0. The row residue_fit stays pending with its best figure, 0.142 mV at
    ss_cold, until the first point is read at a settled bus or its bus is made stiffer.
 
+   Reading every point later helps little, because the signal switches open about 2 ns after the
+   summing plates. In the worst sample (ff_hot, sample 9, commit 9a701f1) a read 1.0 ns and 1.25
+   ns after the early edge gave 0.059 and 0.056 mV rms against 0.062 mV at 0.75 ns.
+
 Extracted fingers tripled the device count
    Magic extracts every finger as a device, so the drawn stage core had 272 MOSFETs against 80
    in its schematic, and a stage run took 279 s of CPU instead of 125 s. tools/merge_fingers.tcl
