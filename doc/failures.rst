@@ -129,8 +129,8 @@ Stage points scatter about the fit (open)
    the stage-2 OTA holds the bus within 0.05 mV. While the summing plate floats, a moving driven
    plate changes the voltage across the capacitor through the plate's parasitic without changing
    its charge, so the read voltage of the first point is not exactly its charge. No charge is lost
-   in the hold of period 0. The row residue_fit stays pending with its best figure, 0.142 mV at
-   ss_cold, until the first point is read at a settled bus or its bus is made stiffer.
+   in the hold of period 0. The row residue_fit stays pending with its best figure, 0.062 mV at
+   ff_hot since the outputs start at VCM (0.142 mV at ss_cold before), until the first point is read at a settled bus or its bus is made stiffer.
 
    Reading every point later helps little, because the signal switches open about 2 ns after the
    summing plates. In the worst sample (ff_hot, sample 9, commit 9a701f1) a read 1.0 ns and 1.25
