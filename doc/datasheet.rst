@@ -36,6 +36,9 @@ redundant-sign-digit correction.
    * - Drawn stage core
      - 201.8 x 155.3 µm
 
+Power, SNDR and the figure of merit come from the clean-clone sign-off at commit 9a701f1, as every
+figure under Performance does.
+
 Block diagram
 -------------
 

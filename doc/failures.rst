@@ -130,7 +130,8 @@ Stage points scatter about the fit (open)
    plate changes the voltage across the capacitor through the plate's parasitic without changing
    its charge, so the read voltage of the first point is not exactly its charge. No charge is lost
    in the hold of period 0. The row residue_fit stays pending with its best figure, 0.062 mV at
-   ff_hot since the outputs start at VCM (0.142 mV at ss_cold before), until the first point is read at a settled bus or its bus is made stiffer.
+   ff_hot since the outputs start at VCM (0.142 mV at ss_cold before), until the first point is
+   read at a settled bus or its bus is made stiffer.
 
    Reading every point later helps little, because the signal switches open about 2 ns after the
    summing plates. In the worst sample (ff_hot, sample 9, commit 9a701f1) a read 1.0 ns and 1.25
@@ -271,9 +272,10 @@ Sign-off over its CPU budget
    The first sign-off with the model and the control took 179 CPU-minutes against 150 (commit
    9f53b0c, host shared). Three attempts cut it. ``trtol=14`` for every simulation, and the
    amplifiers' outputs started at VCM so that conv, ripple, power and the accuracy check begin one
-   period in instead of three, saved about 20 CPU-minutes before that sign-off. The stage bench and the model's stage
-   run now begin one period in as well, and the stage bench runs at ``trtol=10``, which still
-   fits every ff_hot sample; at tt this takes 20% of the Newton iterations off a stage run. A
+   period in instead of three, saved about 20 CPU-minutes before that sign-off. The stage bench
+   and the model's stage run now begin one period in as well, and the stage bench runs at
+   ``trtol=10``, which still fits every ff_hot sample. At tt this takes 20% of the Newton
+   iterations off a stage run. A
    larger step cap did little: 4 ns and 8 ns saved 4 to 5% of the iterations, moved the settling
    time constants by 1%, and 8 ns with the shorter start broke the stage fit. The clean-clone
    sign-off at commit 9a701f1 took 140 CPU-minutes. conv, ripple, startup, power, flow and half

@@ -96,8 +96,8 @@ the eleven decisions and every residue, referred to the input by its stage gain 
 power of the decision number. On the final design at tt, with ngspice's default ``trtol`` of 7,
 it changed no decision and no residue by more than 0.001 LSB, against the 0.05 LSB allowed; the
 configured run took 7,497 time points and the tight one 31,962. With ``trtol=14`` it changed no
-decision and no residue by more than 0.0013 LSB, and the configured run took 5,833 time points. With the
-outputs started at VCM and the first conversion one period in (commit bb61a4e) it changed no
+decision and no residue by more than 0.0013 LSB, and the configured run took 5,833 time points.
+With the outputs started at VCM and the first conversion one period in (commit bb61a4e) it changed no
 decision and no residue by more than 0.0036 LSB, in 4,606 time points and 3.7 CPU-minutes for
 both runs. ``trtol=17`` also passes; ``trtol=20``, ``chgtol=3e-14`` and ``reltol=2e-4`` do not
 (doc/failures.rst, "Sequencer flip-flop on the wrong edge at looser tolerances").
@@ -331,9 +331,9 @@ with the outputs starting at VCM, the first conversion one period in and the ben
 0.038% at tt, ss_cold and ff_hot, and its rms residual 0.031 to 0.048, 0.029 to 0.046 and 0.029
 to 0.062 mV. The start at VCM removed the excess of the first conversion at ss_cold (0.142 mV
 before). The sign-off at commit 9f53b0c, which started three periods in at ``trtol=7``, gave the
-same ranges within 0.001% and 0.001 mV. The OTA bench's predicted time
-constant, 4.27 ns at tt, lies within 10% of stage 2's configuration b in the transient (3.4 to
-4.2 ns over the samples); stage 2's configuration a drives C1 and C2 of stage 1 and is slower.
+same ranges within 0.001% and 0.001 mV. The OTA bench's predicted time constant, 4.27 ns at tt,
+lies within 10% of stage 2's configuration b in the transient (3.4 to 4.2 ns over the samples);
+stage 2's configuration a drives C1 and C2 of stage 1 and is slower.
 
 Stage 2, the stage the bench is built around, spreads by 0.003% at tt over the samples. Stage 1
 spreads by 0.014% at tt and by 0.040% at ss_cold, and its per-point errors show where: against a
@@ -398,7 +398,7 @@ Power
 -----
 
 The power bench gives 1.62 mW from VDDA and VDDD over three conversions at 400 kS/s at tt, with
-the references excluded.
+the references excluded (sign-off at commit 9a701f1).
 
 Model
 -----
@@ -492,9 +492,9 @@ Quantization alone gives 61.46 dB at this amplitude (the ideal parameter file of
 The conv bench runs the same block decks into its own run folder and the model on its 16
 levels, with the noise set to zero because the transistors are silent in a transient. At every
 corner the model gives the transistors' code at every level but the top one, code 1014, where it
-gives 1015, so model_diff_lsb is 1 LSB, at the limit of the row. An earlier run, with the
-converter benches' outputs starting from the operating point, gave 0 LSB at ss_cold. The extracted stage gains and DAC steps make the model's
-transfer about 0.06% wider than the converter's, which puts the top level just over the model's
+gives 1015, so model_diff_lsb is 1 LSB, at the limit of the row (sign-off at commit 9a701f1).
+The sign-off at commit 96d4e3d, with the converter benches' outputs starting from the operating
+point, gave 0 LSB at ss_cold. The extracted stage gains and DAC steps make the model's transfer about 0.06% wider than the converter's, which puts the top level just over the model's
 code edge; the fitted residue voltages read the summing-plate parasitics (doc/failures.rst, "Stage
 points scatter about the fit") that the converter's own charge transfer does not.
 
@@ -513,7 +513,7 @@ and the input's own code where the input is at a code centre or beyond full scal
 200 conversions with digits from the testbench, H without L among them. ``benches/ctrl_reset_tb.sv``
 asserts reset before the first edge, mid-conversion and 0.2 ns after an edge.
 
-In the clean-clone sign-off the bench checked 2864 conversions with no mismatch, reached code 0
+In the clean-clone sign-off at commit 9a701f1 the bench checked 2864 conversions with no mismatch, reached code 0
 20 times and code 1023 12 times, every overrange pattern 384 to 726 times, and H without L 634
 and 504 times in stage 1 and stage 2, and the reset test found no unknown output.
 
@@ -521,7 +521,8 @@ The flow (``flow/flow.tcl``) runs the control through OpenROAD-flow-scripts on s
 CORNERS = slow fast, taking the kit's ss 100 C 1.60 V and ff -40 C 1.95 V libraries, which lie
 beyond the supply range and gave less setup and hold slack than the other slow and fast views.
 The SDC has the 416.667 ns clock, derates of 0.95 and 1.05, and the digits 2 to 12 ns after their
-clock edge. The final STA loads one corner at a time.
+clock edge. The final STA loads one corner at a time. Figures from the clean-clone sign-off at
+commit 9a701f1:
 
 .. list-table::
    :header-rows: 1
@@ -537,7 +538,7 @@ clock edge. The final STA loads one corner at a time.
    * - Cells
      - 26 flip-flops, 182 cells in all, on 80 x 80 µm
    * - CPU
-     - 2.0 min
+     - 1.7 min
 
 The logic is larger than the architecture's 25 kit cells, a budget set for logic simulated as
 transistors. The control is never simulated in ngspice, so it costs no simulation time.
@@ -550,7 +551,7 @@ Planted faults
 --------------
 
 Each fault is a patch that signoff applies to a copy of the project. In the clean-clone sign-off
-each was caught at every corner its row runs:
+at commit 9a701f1 each was caught at every corner its row runs:
 
 .. list-table::
    :header-rows: 1
@@ -566,7 +567,7 @@ each was caught at every corner its row runs:
    * - ladder_unit_long
      - one threshold-ladder unit ten times too long, trip points at ±0.39 V
      - model_sndr
-     - 25.45 to 25.61 dB against 58 dB
+     - 25.44 to 25.61 dB against 58 dB
    * - ctrl_stage2_late
      - stage 2's pair registered on the rising edge, a period late
      - logic_bench
