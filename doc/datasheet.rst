@@ -185,7 +185,7 @@ OTA's drawn leaves alone; schematic marks a block simulated from its schematic o
      - 0 LSB
      - 0 LSB
      - extracted
-   * - Offset and gain error against the ideal codes (conv_offset, conv_gain)
+   * - Offset and gain error against the ideal codes, nominal devices without mismatch (conv_offset, conv_gain)
      - ±2 LSB, ±0.5%
      - 0, 0%
      - 0, 0%
@@ -311,6 +311,9 @@ OTA's drawn leaves alone; schematic marks a block simulated from its schematic o
      -
      -
      - routed layout
+
+With mismatch the offset fails the ±2 LSB of conv_offset; the level rows remove it by their
+endpoint fit.
 
 The model's SNDR is within 1.6 dB of the 61.5 dB that quantization alone gives at this amplitude.
 Its noise is an estimate: ngspice has no periodic noise analysis and its devices make no noise in
