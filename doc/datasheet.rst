@@ -340,8 +340,9 @@ logic, clock generator, bias, reference network with its 30 pF of decoupling, in
 sequencer and control are not drawn, so the converter's area is not given.
 
 The sign-off that produces these figures (``bash .ci/run``) took 140 CPU-minutes of user time and
-20.4 minutes on 8 cores, within the 150 CPU-minutes budgeted; doc/measurements.rst gives each
-bench's share.
+20.4 minutes on 8 cores of an AMD EPYC host, within the 150 CPU-minutes budgeted; the same
+sources took 397.5 CPU-minutes on a slower Intel Xeon host (commit 5ef6e32), over the budget.
+doc/measurements.rst gives each bench's share and both hosts' reference runs.
 
 Plots
 -----

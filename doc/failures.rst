@@ -279,4 +279,6 @@ Sign-off over its CPU budget
    larger step cap did little: 4 ns and 8 ns saved 4 to 5% of the iterations, moved the settling
    time constants by 1%, and 8 ns with the shorter start broke the stage fit. The clean-clone
    sign-off at commit 9a701f1 took 140 CPU-minutes. conv, ripple, startup, power, flow and half
-   the stage runs still exceed their own shares (doc/measurements.rst, CPU time).
+   the stage runs still exceed their own shares (doc/measurements.rst, CPU time). The same
+   sources took 397.5 CPU-minutes on a slower Intel Xeon host (commit 5ef6e32), where
+   ``make accuracy`` takes 10.6 CPU-minutes; no cut for that host is made yet.

@@ -117,6 +117,14 @@ folders. Up to eight runs shared the host's memory, so a run alone is faster: co
 reference run for comparing hosts, took 5.6 CPU-minutes on the same host at ``trtol=14`` before
 the shorter start.
 
+The clean-clone sign-off at commit 5ef6e32, whose simulated sources are those of 9a701f1, ran
+alone on a slower host of 8 cores (Intel Xeon at 2.00 GHz, ``nproc`` 8) in 57.7 minutes of wall
+time and 397.5 CPU-minutes of user time (2.0 of system time), with the same figures and the same
+open row. There conv took 33.4, 35.4 and 31.6 minutes at tt, ss_cold and ff_hot, the 30 stage
+runs 4.05 to 5.88 minutes each (139 in all), startup 4.9 to 5.5 a corner, power 5.4 and the
+model 3.8 to 5.1 a corner. ``make accuracy`` alone on that host, after the shorter start, took
+10.6 CPU-minutes. The table below is the run at 9a701f1.
+
 .. list-table::
    :header-rows: 1
 
@@ -187,8 +195,10 @@ the shorter start.
      - 0.25 min
      - 1 a run
 
-The whole is within the 150 CPU-minutes of the budget, and within 30 minutes on 8 cores. On 2
-cores it would take about 75 minutes, inside CI's 120. Several benches still miss their own
+On the AMD EPYC host the whole is within the 150 CPU-minutes of the budget, and within 30
+minutes on 8 cores; on 2 cores of that host it would take about 75 minutes, inside CI's 120. On
+the Intel Xeon host it took 397.5 CPU-minutes, over the budget, and 2 cores of that host would
+need about 200 minutes, over CI's 120. Several benches still miss their own
 shares: conv takes 11.3 to 11.9 minutes a corner against 10, ripple 10.6 at ss_cold against 10,
 15 of the 30 stage runs 1.51 to 1.78 minutes against 1.5, and startup (1.7 to 2.0 minutes),
 power (2.2) and flow (1.7) against 1. The architecture set these shares for a converter twice as

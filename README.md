@@ -116,6 +116,7 @@ rising edges of periods 1 to 5.
 
 signoff/pending lists what is open, and CI prints it. The rms residual of the residue fit misses
 its 0.04 mV project row at ff_hot, because stage 1's first point of each conversion is read while
-the input bus is still settling (doc/failures.rst). The whole sign-off takes 140 CPU-minutes,
-within the 150 of its budget, but conv, ripple, power, startup and the longest stage runs
-exceed their own shares of it (doc/measurements.rst).
+the input bus is still settling (doc/failures.rst). The whole sign-off took 140 CPU-minutes
+on an 8-core AMD EPYC host (commit 9a701f1), within the 150 of its budget, and 397.5 on a slower
+8-core Intel Xeon host (commit 5ef6e32), over it; conv, ripple, power, startup and the longest
+stage runs exceed their own shares of it (doc/measurements.rst).
